@@ -8,7 +8,7 @@ BENCH ?= measure
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl core test bench measure signoff check clean
+.PHONY: all setup rtl test bench measure signoff check clean
 
 all: rtl
 
@@ -25,10 +25,6 @@ rtl: build/rtl/probe_ctrl.vvp
 build/rtl/probe_ctrl.vvp: rtl/*.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/*.sv
-
-# analog top, written from the array size
-core:
-	$(PYTHON) tools/gen_snm_core.py
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

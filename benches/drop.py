@@ -9,7 +9,7 @@ import macro  # noqa: E402
 import snm  # noqa: E402
 
 STEP = 0.01
-CELL = f"xcore.xc{snm.ROW}_{snm.COLUMN}"
+CELL = f"xcore.xr{snm.ROW}.xc{snm.COLUMN}"
 
 
 def uniform(value):

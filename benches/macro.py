@@ -73,7 +73,7 @@ def pattern_nodesets(stored, vdd, skip_row=None, name="xcore"):
             continue
         for column in range(COLUMNS):
             q = vdd if stored(row, column) else 0
-            lines.append(f".nodeset v({name}.xc{row}_{column}.q)={q} v({name}.xc{row}_{column}.qb)={vdd - q}")
+            lines.append(f".nodeset v({name}.xr{row}.xc{column}.q)={q} v({name}.xr{row}.xc{column}.qb)={vdd - q}")
     return lines
 
 
