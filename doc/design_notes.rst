@@ -179,3 +179,18 @@ pattern now runs in a process of its own, one after the other, which also
 suits the co-simulated logic, since Icarus cannot be loaded twice in one
 process, and signoff runs six runs at once. Where the growth comes from is not
 found yet; ngspice's esave none did not change it.
+
+Write SNM at ff_hot and fs_hot
+------------------------------
+
+The snm bench gave a write SNM error of 2.54% at ff_hot and 2.72% at fs_hot,
+over the 2% stretch row, while read and hold stayed under 0.3%. A write-mode
+sweep at fs_hot that saved the cell's own il, q, ir and qb, both bitlines and
+the array returns split the error into its terms. Taken from the cell's own
+nodes, the write SNM was already 2.52% under the bare cell's, and the path and
+cal subtraction added only 0.2%. The low bitline sat at up to 11 mV, because
+the 8 um write pull-down of col_io held it against the forced cell's pull-up
+through the pass gate, while blb and the array returns moved by under 1 mV.
+The pull-downs are now 32 um, with their gate drivers four times wider. The
+same sweep then gave 1.19% at fs_hot and 1.50% at ff_hot (schematic, run
+by hand outside signoff at 125 C, 1.62 and 1.98 V).

@@ -212,3 +212,64 @@ against the macro's own benches.
        time points a read on the whole macro, so CI runs over its 30-minute
        aim; this stands in signoff/pending.
      - The pattern bench prints its time points.
+
+Review of the drawn core and the CI budget
+------------------------------------------
+
+Once the first circuit ran, the plan gained a drawn core and a CI budget taken
+from the measured run. It was reviewed by one reviewer with the
+specification, the plan, the locked limits, the circuits and the sign-off
+command's help, and each case was checked against the command's own text.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R11
+     - With the six comparator leaves drawn apart and joined by a schematic,
+       the wiring between them carries no extracted capacitance, a p and q
+       swap between leaves passes every check, and two leaves at 0.5 um from
+       their edges leave 1.0 um between MIM capacitors against 1.2 um in the
+       DRC deck.
+     - blocks
+     - The script draws comparator as one cell that places and routes its
+       leaves, and that cell is what the configurations list and extract.
+     - Open: DRC, LVS and trim_step of signoff/sense_amp.toml on the
+       assembled cell.
+   * - R12
+     - In kind analog a bench may name only the listed cells, so the drop
+       bench of col_tg could list neither the whole macro nor col_tg with
+       only the levels above it.
+     - blocks
+     - The drop bench of signoff/col_tg.toml lists col_tg alone and includes
+       the schematics of the other blocks itself.
+     - Open: raw_drop of signoff/col_tg.toml at every corner.
+   * - R13
+     - The circuit fault patched spice/col_tg.spice, which stops mattering
+       once the extracted col_tg is what is simulated.
+     - blocks
+     - The fault moves to pad_tg, which stays a schematic: its force pfet takes
+       the true enable on its gate.
+     - The faults check of signoff/snm_probe.toml (raw_drop).
+   * - R14
+     - The plan's allocations came to 170 CPU minutes for the models
+       configuration alone, before the analog configurations, fault reruns,
+       DRC, LVS, extraction, the model and the flow.
+     - degrades
+     - A budget table counts every run of every configuration and fault
+       (about 200 CPU minutes), the configurations run in one pool at eight
+       runs, and every run stays under 2.5 GB.
+     - Open: the time of a CI run on a clean clone, and the points that each
+       bench prints.
+   * - R15
+     - snm_core keeps 16 fF on each global bus and 10 fF on each column bus,
+       and a drawn col_tg that carries those buses adds the same metal again.
+     - minor
+     - The estimated loads that a drawn layout covers come out of the
+       schematic.
+     - Open: LVS of col_tg and the pattern bench at ss_cold.
