@@ -8,7 +8,10 @@ BENCH ?= measure
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl core test bench measure signoff check clean
+# klayout.db comes with the EDA tools' Python, which build/venv does not see
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+.PHONY: all setup rtl core layout picture layout-check test bench measure signoff check clean
 
 all: rtl
 
@@ -30,6 +33,19 @@ build/rtl/probe_ctrl.vvp: rtl/*.sv
 core:
 	$(PYTHON) tools/gen_snm_core.py
 
+# the drawn core, one GDS a cell in build/gds
+layout:
+	$(LAYOUT_PYTHON) layout/draw_core.py
+
+# the committed picture of the drawn core
+picture:
+	$(LAYOUT_PYTHON) layout/draw_core.py --picture doc/core.png
+
+# the leaves, a MIM pair and eight abutted col_tg tiles, in DRC and LVS of a scratch configuration
+layout-check: layout
+	$(LAYOUT_PYTHON) layout/fixtures.py
+	signoff run -j 2 build/fixtures/fixtures.toml --only drc,lvs,pex
+
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
@@ -42,7 +58,7 @@ measure: rtl
 	signoff sim signoff/snm_probe.toml measure --corner tt
 
 # six runs at once: a whole-macro transient grows to about 3.5 GB, and 24 GB must hold them
-signoff: rtl
+signoff: rtl layout
 	@for config in $(SIGNOFF_CONFIGS); do echo "== signoff run $$config"; signoff run -j 6 $$config || exit 1; done
 
 # the test command: tests, then every sign-off configuration

@@ -77,18 +77,33 @@ def pattern_nodesets(stored, vdd, skip_row=None, name="xcore"):
     return lines
 
 
+def block_files(defined=()):
+    """The blocks' SPICE files, less those whose subcircuit is already defined. The analog top, the
+    macro and the comparator's own level are included by the decks themselves."""
+    return [path for path in sorted((ROOT / "spice").glob("*.spice"))
+            if path.stem not in ("snm_core", "snm_probe", "comparator", *defined)]
+
+
+def defined_subcircuits(text):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
 def conditions():
-    """Corner, supply and folder from signoff's environment, or typical values when run by hand."""
+    """Corner, supply and folder from signoff's environment, or typical values when run by hand.
+    A configuration that lists only some blocks (col_tg alone, drawn and extracted) gives only those in
+    its netlist, so the other blocks' schematics are included from spice/."""
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/bench")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", 1.8))
     if "SIGNOFF_HEADER" in os.environ:
-        header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}"
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        others = block_files(defined_subcircuits(netlist.read_text()))
+        header = "\n".join([f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}",
+                            *(f".include {path}" for path in others)])
     else:
         kit = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
         temp = float(os.environ.get("SIGNOFF_TEMP", 27))
-        cells = "\n".join(f".include {path}" for path in sorted((ROOT / "spice").glob("*.spice"))
-                          if path.stem not in ("snm_core", "snm_probe", "comparator"))
+        cells = "\n".join(f".include {path}" for path in block_files())
         header = f".lib {kit} {os.environ.get('SIGNOFF_PROCESS', 'tt')}\n.temp {temp}\n.param vdd={vdd}\n{cells}"
     return folder, vdd, header
 

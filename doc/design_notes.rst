@@ -179,3 +179,99 @@ pattern now runs in a process of its own, one after the other, which also
 suits the co-simulated logic, since Icarus cannot be loaded twice in one
 process, and signoff runs six runs at once. Where the growth comes from is not
 found yet; ngspice's esave none did not change it.
+
+Finger count of the column TGs
+------------------------------
+
+The first col_tg tile drew each 4.2 um TG device as five fingers of 0.84 um.
+Magic writes every finger as a device of its own, and ngspice holds a model
+card for each, so the drop bench with that tile extracted (46 devices a tile
+against the schematic's 14) peaked at 2.53 GB in ngspice at fs_hot, against
+2.24 GB with the schematic, over the 2.5 GB that a run may take
+(``signoff sim signoff/col_tg.toml drop --corner fs_hot``, with and without
+``--schematic``). Each TG device is now one 4.2 um finger with its gate along
+the tile's height, which gives the schematic's widths, junction areas and TG
+device count. The tile grew from 16.3 um to 22.1 um in height, and the same
+run peaked at 2.31 GB in the whole sign-off run of signoff/col_tg.toml.
+
+Raw drop of the schematic sweep (open)
+--------------------------------------
+
+At fs_hot the drop bench gives 0.478 % on the schematic and 0.234 % on the
+extracted tile, with identical TG devices in both. In the schematic run the
+cal sweep passes 0.78 V with the sense node 7.74 mV above the force level, the
+unselected columns' qb buses 7.76 mV above it and every column force bus
+1.98 mV above it. In the extracted run, and in a single DC point at 0.78 V
+solved after the same first sweep with either netlist, every bus sits within
+0.03 mV of the force level and the two netlists agree to 1 uV (probe decks
+made from the bench's own, with every bus saved along both sweeps). The schematic sweep has therefore
+landed on another DC solution. Which element holds it is not found yet, so the
+row's worst figure depends on the path of the sweep. The row is met either way.
+
+First drawings against the kit's rules
+--------------------------------------
+
+Each of these was found by signoff's drc or lvs check on a first drawing and
+fixed in the device code or the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - seen in
+     - cause
+     - fix
+   * - licon.9 and licon.14 (Magic)
+     - a first TG test cell
+     - Magic counts a substrate tap as P diffusion, so a poly contact needs
+       0.235 um to it, as to a pfet
+     - gate pads keep 0.235 um from every tap
+   * - npc.2
+     - resistor pieces 0.21 um apart
+     - each piece's nitride cut left 0.02 um to the next
+     - Canvas.finish merges nitride cut across gaps under 0.27 um
+   * - poly.9 (Magic)
+     - cmp_bias
+     - Magic wants 0.48 um from a precision resistor to other poly, and the
+       gate spine was 0.4 um away
+     - the spine moved to 0.495 um
+   * - licon.8a (Magic)
+     - cmp_bias gate spine
+     - the end contacts on the poly bar had 0.05 um of poly beyond them
+     - 0.08 um at the bar's ends
+   * - met1.2, met2.2
+     - col_tg
+     - two vias of one net 0.12 um apart on a narrower track left a notch
+     - vias of one net on a track keep 0.14 um, or share one pad
+   * - ct.4
+     - col_tg
+     - an mcon at a rail lay beyond the end of the tap's li
+     - li under every rail contact
+   * - lvs: vdd and vss shorted
+     - cmp_sr
+     - the met1 straps over both taps ran the whole height and met the other
+       rail
+     - each strap stops 0.14 um short of the other rail
+   * - nwell.1
+     - cmp_sr
+     - the well around the end of the well tap was 0.65 um wide
+     - one well rectangle covers the pfets and the tap to the cell's end
+   * - li.3, npc.2
+     - cmp_sr
+     - gate pads in the gap sat 0.157 um diagonally from the nfet strips'
+       li, and staggered pads' nitride cuts 0.16 um apart
+     - the pad columns moved right by 20 nm, and one nitride cut covers
+       every pad of a stack
+
+Leaves of a hierarchical cell in LVS
+------------------------------------
+
+A scratch cell placing the drawn cmp_bias and cmp_sr, with a schematic that
+instantiates the two, failed LVS in two ways. With only the parent's file as
+its schematic, signoff found no .subckt of the leaves. With the leaves'
+committed files added, it refused the schematic because of the estimated wire
+loads (``cw`` lines), which are ideal capacitors. Listing the leaves' files in
+the parent's ``schematic`` key, with the wire loads left out, matched. The
+comparator's configuration, signoff/sense_amp.toml, lists its leaves' files
+that way, and the wire loads come out of spice/ once the comparator's layout
+carries that wiring.

@@ -72,6 +72,13 @@ seeds where the row draws them. Error and offset figures are magnitudes.
 | flow_violations, flow_setup_*, flow_hold_* | 0, or 0 ns slack at least | not built | | flow |
 
 Rows that are not met or not built stand in signoff/pending with their reason.
+
+col_tg is drawn (doc/layout.rst). `signoff run signoff/col_tg.toml` holds
+raw_drop on the whole macro with col_tg extracted and the other blocks as
+schematics, and ended in SIGNOFF PASS in 7 minutes (two runs at once): worst
+0.234 % at fs_hot, at 125 C, extracted. signoff/sense_amp.toml judges the
+comparator, which is not drawn yet, and stands in signoff/pending.
+
 The bare cell's SNM at typical (the snm bench) is 705 mV hold, 417 mV read
 and 667 mV write.
 
@@ -91,6 +98,10 @@ through the cal path, write a row, read SNM with the comparator refining the
 square's corners, cal subtraction):
 
     make setup measure
+
+`make layout` draws the core into build/gds, with the klayout module of
+the tools' Python ($PYTHON_EXE). `make layout-check` runs DRC, LVS and
+extraction on the drawn leaves and check cells.
 
 The tests of the measurement code, then `signoff run` on each configuration:
 
