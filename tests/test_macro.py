@@ -1,6 +1,6 @@
 from benches import macro
 
-BLOCKS = {"sram6t", "probe_cell", "cal_cell", "row_driver", "col_tg", "col_io", "pad_tg",
+BLOCKS = {"sram6t", "probe_cell", "cal_cell", "probe_row", "cal_row", "row_driver", "col_tg", "col_io", "pad_tg",
           "cmp_bias", "cmp_sampler", "cmp_latch", "cmp_trim", "cmp_sr", "cmp_phase"}
 
 
