@@ -290,3 +290,54 @@ the parent's ``schematic`` key, with the wire loads left out, matched. The
 comparator's configuration, signoff/sense_amp.toml, lists its leaves' files
 that way, and the wire loads come out of spice/ once the comparator's layout
 carries that wiring.
+
+Range crossings
+---------------
+
+Each block's shortest bench was run once outside CI at the crossings that the
+supply and temperature ranges allow, from a configuration in build/ that adds
+four corners to the benches of signoff/snm_probe.toml: ss at -40 C and 1.62 V,
+ff at 125 C and 1.62 V, ff at 125 C and 1.98 V with res and cap high, and ss
+at -40 C and 1.62 V with res and cap low. All figures are schematic, from
+``signoff sim`` runs of that configuration after the 32 um write pull-downs
+and the complementary top-plate reset went in. Nothing failed, so no row was
+added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - ss, -40 C, 1.62 V
+     - ff, 125 C, 1.62 V
+     - ff, 125 C, 1.98 V, passives high
+     - ss, -40 C, 1.62 V, passives low
+   * - snm: read, hold, write error (%)
+     - 0.026, 0.0002, 0.092
+     - 0.0042, 0.064, 1.54
+     - 0.111, 0.102, 1.50
+     - 0.026, 0.0002, 0.092
+   * - drop: raw drop (% of vdd)
+     - not run (125 C only)
+     - 0.128
+     - 0.162
+     - not run (125 C only)
+   * - trimsweep: range up, range down, largest step (mV)
+     - 67.6, 52.8, 0.70
+     - 73.5, 73.4, 0.92
+     - 79.2, 79.4, 0.99
+     - 63.0, 55.6, 0.70
+   * - noise: input-referred (mV rms)
+     - 0.44
+     - 0.57
+     - 0.54
+     - 0.48
+   * - trim, 4 seeds: worst trimmed, held, untrimmed offset (mV)
+     - 0.59, 3.43, 9.04
+     - 0.24, 1.24, 9.88
+     - not run
+     - not run
+
+Every trimsweep run was monotonic. The array's figures do not move with the
+passives, because its only capacitors are the estimated wire loads and it has
+no resistor, so the two passive crossings repeat the snm figures of ff_hot and
+of the slow and cold crossing.
