@@ -341,3 +341,44 @@ Every trimsweep run was monotonic. The array's figures do not move with the
 passives, because its only capacitors are the estimated wire loads and it has
 no resistor, so the two passive crossings repeat the snm figures of ff_hot and
 of the slow and cold crossing.
+
+Settling of the sense path at ss_cold
+-------------------------------------
+
+The settling bench (benches/settling.py, no row, run with ``signoff sim`` at
+ss_cold on the schematic) steps the force pin through the cal path of column
+2 in read_snm, with the pin TG on and the 20 pF and 10 GOhm of the voltmeter
+and its cable on the sense pin, while the comparator tracks. The sense node
+and the sampler's bottom plate differed by up to 190 mV in the first
+nanoseconds of a step, but by no more than 0.15 mV from 0.5 us after each step
+on, so the sampler adds nothing to the settling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time to within 0.5 mV
+     - error at the end of the hold
+   * - 0 to 0.3 V
+     - 1.26 us
+     - under 0.01 mV after 20 us
+   * - 0.3 to 0.8 V
+     - not settled
+     - 24 mV after 100 us
+   * - 0.8 to 1.6 V
+     - 5.12 us
+     - under 0.01 mV after 20 us
+   * - 1.6 to 0.8 V
+     - not settled
+     - 98 mV after 100 us
+   * - 0.8 to 0.3 V
+     - 1.67 us
+     - under 0.01 mV after 20 us
+
+Near mid-supply every cell-size TG of the path is in its dead band, and with
+the cable on the sense pin the node has a time constant of tens of
+microseconds, so a level near 0.8 V cannot be refined by the comparator at
+ss_cold within any practical wait. The levels that set the SNM lie near 0.3
+and 1.6 V, where the node settles within 5.2 us. The tester must therefore
+wait at least 5.2 us after a force step at ss_cold before deciding, against
+the 4 us of the measure bench at tt. The run took 2,774 time points.
