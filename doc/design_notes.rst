@@ -382,3 +382,40 @@ ss_cold within any practical wait. The levels that set the SNM lie near 0.3
 and 1.6 V, where the node settles within 5.2 us. The tester must therefore
 wait at least 5.2 us after a force step at ss_cold before deciding, against
 the 4 us of the measure bench at tt. The run took 2,774 time points.
+
+Offset before trim and the three-sigma seed set
+-----------------------------------------------
+
+The offset before trim came to about 4.5 mV sigma over the 8 seeds of the
+trim bench at tt, over the 4 mV of the plan. The input pair was kept at
+10/0.35, because the trim range covers a three-sigma offset with room to
+spare. The trim bench was run once outside CI on its 8 seeds with the kit's
+mismatch_factor at 3, so that each seed's offset is three times its draw
+(schematic, ``signoff sim`` of a configuration in build/ that adds the two
+corners below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest offset before trim
+     - codes found
+     - largest trimmed offset
+     - largest held offset
+   * - tt, 27 C, 1.8 V
+     - 27.0 mV
+     - -39 to 43
+     - 0.70 mV
+     - 0.70 mV (the search condition)
+   * - ss, -40 C, 1.62 V, passives high
+     - 26.8 mV
+     - -38 to 44
+     - 0.56 mV
+     - 6.53 mV
+
+The largest code used is 44 of 127, and the weakest range of the trimsweep
+bench, 48.1 mV at ss_cold, leaves 21 mV of margin over the largest offset.
+Held at -40 C and 1.62 V the three-sigma seeds reach 6.5 mV, over the 5 mV
+that offset_held allows for its own 4 seeds, because the trim weight falls
+in the cold while the offset it cancels stays. This is a record outside the
+row, whose seeds all pass.
