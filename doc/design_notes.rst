@@ -413,8 +413,9 @@ corners below).
      - 0.56 mV
      - 6.53 mV
 
-The largest code used is 44 of 127, and the weakest range of the trimsweep
-bench, 48.1 mV at ss_cold, leaves 21 mV of margin over the largest offset.
+The largest code used is 44 of 127, and the weakest range of the crossing
+runs above, 52.8 mV (ss, -40 C, 1.62 V, downward), leaves 26 mV of margin over
+the largest offset.
 Held at -40 C and 1.62 V the three-sigma seeds reach 6.5 mV, over the 5 mV
 that offset_held allows for its own 4 seeds, because the trim weight falls
 in the cold while the offset it cancels stays. This is a record outside the
