@@ -21,11 +21,16 @@ from snmtester.instrument import config_pins  # noqa: E402
 CONFIG_PERIOD = 8e-9
 # cfg_clk edges each step takes to settle, from probe_ctrl's sequencer (see the datasheet)
 EDGES = {"write": 2, "read": 4, "idle": 2, "read_snm": 4}
+# a write that leaves an opened row needs one more edge, on which the cuts close
+OPENED = ("open", "read", "close", "hold_snm", "read_snm", "write_snm")
 WRITE_HOLD = 10e-9
 TRACK = 20e-9
 DECIDE = 45e-9
 MAX_STEP = 50e-9
 SEED = 7
+# bypass stays off: with it on, held cells of the swept column flipped within one 5 ns time step
+# of the read_snm sweep at tt, with every line, bitline and supply around them quiet
+OPTIONS = "klu reltol=1e-3 bypass=0"
 FORCE_SLEW = 100e-9
 SWEEP_ROW, SWEEP_COLUMN, NEXT_ROW = 3, 6, 4
 
@@ -36,11 +41,14 @@ class Tester:
     def __init__(self, probe):
         self.probe, self.session = probe, probe.start()
         self.decisions, self.reads = 0, []
+        self.opened = False
 
     def configure(self, op, row, col, din=0):
+        edges = EDGES[op] + (op == "write" and self.opened)
         self.probe.drive(config_pins(op, row, col, 0, din))
         self.session.advance(CONFIG_PERIOD / 2)
-        self.probe.config_clock(EDGES[op])
+        self.probe.config_clock(edges)
+        self.opened = op in OPENED
 
     def write(self, row, col, value):
         self.configure("write", row, col, value)
@@ -97,7 +105,7 @@ def run_pattern(inverse, cells):
     folder.mkdir(exist_ok=True)
     cuts = [f"xdut.l_cut{row}" for row in range(macro.ROWS)]
     # a logic-level readback, so ngspice's default tolerance is enough here
-    probe = macro.simulated_probe(folder, "klu reltol=1e-3 bypass=1", max_step=MAX_STEP,
+    probe = macro.simulated_probe(folder, OPTIONS, max_step=MAX_STEP,
                                   config_period=CONFIG_PERIOD, save=cuts)
     order = cells[:]
     random.Random(SEED + inverse).shuffle(order)

@@ -172,6 +172,8 @@ about 110 ns. open and close give the same steps one at a time.
      - 2 (the wordline rises on the second)
    * - read from idle or write
      - 3
+   * - write after an operation that opened a row
+     - 3 (the cuts close on the second, the wordline rises on the third)
    * - read after read, and any change from an opened row to another
      - 4
    * - idle after read
