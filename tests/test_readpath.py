@@ -1,0 +1,72 @@
+import numpy
+import pytest
+
+from benches import pattern
+from benches.readpath import levels_at
+
+
+class Session:
+    def __init__(self):
+        self.time = 0.0
+
+    def advance(self, seconds):
+        self.time += seconds
+
+    def set(self, source, value, edge=1e-9):
+        pass
+
+    def voltage(self, node):
+        return 0.0
+
+
+class Probe:
+    vdd = 1.8
+
+    def __init__(self):
+        self.session = Session()
+        self.edges = []
+
+    def start(self):
+        return self.session
+
+    def drive(self, pins):
+        pass
+
+    def config_clock(self, edges):
+        self.edges.append(edges)
+
+
+def test_levels_at_the_edge_between_sparse_points():
+    time = numpy.linspace(0, 100e-9, 11)
+    waves = {"rising": time * 1e7, "falling": 1.8 - time * 1e7}
+    levels = levels_at(time, waves, 55e-9, ("rising", "falling"))
+    assert levels["rising"] == pytest.approx(0.55)
+    assert levels["falling"] == pytest.approx(1.25)
+    assert levels_at(time, waves, 20e-9, ("rising",))["rising"] == pytest.approx(0.2)
+
+
+def test_edge_outside_the_run_or_unknown_node_fails():
+    time = numpy.linspace(0, 100e-9, 11)
+    waves = {"snode": numpy.zeros(11)}
+    with pytest.raises(ValueError):
+        levels_at(time, waves, 0.0, ("snode",))
+    with pytest.raises(ValueError):
+        levels_at(time, waves, 200e-9, ("snode",))
+    with pytest.raises(KeyError):
+        levels_at(time, waves, 50e-9, ("vim",))
+
+
+def test_write_after_an_opened_row_gets_the_edge_that_closes_the_cuts():
+    probe = Probe()
+    tester = pattern.Tester(probe)
+    tester.write(0, 0, 1)
+    tester.write(1, 0, 0)
+    tester.configure("read_snm", 3, 6)
+    tester.write(4, 6, 0)
+    tester.write(3, 6, 1)
+    tester.read(2, 1)
+    tester.idle()
+    tester.write(2, 2, 0)
+    tester.read(2, 2)
+    tester.write(2, 1, 1)
+    assert probe.edges == [2, 2, 4, 3, 2, 4, 2, 2, 4, 3]
