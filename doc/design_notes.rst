@@ -146,27 +146,183 @@ A relative tolerance of 1e-4 moved the trip point of a single trim code by up
 to 0.2 mV, so the comparator's Python benches run at 6e-5. KLU gives no .noise
 output, so the noise deck uses the sparse solver.
 
-Dynamic reads at ss_cold (open)
--------------------------------
+Stored ones read as zeros at ss_cold
+------------------------------------
 
 In the CI run of the pattern bench, 57 of 128 bits were wrong at ss_cold and
-every one was a stored 1 read as 0. With 20 ns of tracking after sense turns
-on, the cell-size sense TG and the column and pad TGs do not lift the buses,
-the sense node and the 100 fF sampler past vdd/2 from a low start; this is the
-dead band of design review R6 at -40 C and 1.62 V. No fix is in yet: a longer
-track phase inside the 200 ns window, a precharge of the sense path to vdd/2
-before sense turns on, and wider column and pad TGs are the candidates. The
-row stands in signoff/pending.
+every one was a stored 1 read as 0. An earlier note blamed the dead band of the
+cell-size sense TG (design review R6). That was wrong: the sense path is fast
+enough, and the miss is in the sampler.
 
-Zeros of the swept column at tt (open)
---------------------------------------
+The readpath bench shows it (benches/readpath.py, schematic, ss_cold, with the
+previous top-plate reset): 5 of its 14 bits were wrong, every one a stored 1
+read right after a stored 0. At each of those sampling edges the sense node
+had risen from about 0.3 V, when sense turned on, to 1.55 to 1.57 V, with the
+bottom plate bp within 2 mV of it, and vip sat at vcm (0.805 V). The top plate
+vim, kicked up with bp, was still at 1.35 to 1.37 V. Its reset switch was then
+an NMOS alone, whose gate of 1.62 V leaves it almost no overdrive above a source
+at vcm when cold and slow, so it could not pull the plate back. The comparator took the 0.55 V left on vim as a negative
+input and decided 0 with about 0.7 V of real input. A falling step recovers
+fast, because the plate is then the switch's source, which is why only ones
+failed. A dynamic read always makes a large step late in the track phase, since
+sense turns on 28 ns before the sampling edge, while the comparator benches step
+their input at the start of a track phase.
 
-In the same run, 4 bits were wrong at tt: the stored zeros of column 6 in the
-first pattern, read as ones right after the read_snm sweep of row 3, column 6
-that ends at vdd with the column force buses left there. The other columns and
-the second pattern read correctly, and the same bench reads 0 bits wrong at
-ff_hot, fs_hot and sf_cold. The cause is not found yet; the bench prints each
-miss for the next run.
+Each top-plate switch is now complementary: a PMOS of 8/0.15 beside the 8/0.3
+NMOS, with its gate on topb and a half-size PMOS dummy on top beside the NMOS
+dummy, the same on both plates. In the comparator alone at ss_cold (schematic,
+inp stepped from 0 to 1.62 V through 20 kOhm and 0.3 pF, inn at vdd/2), a step
+54 ns before the edge left vim 314 mV above vcm with the NMOS alone and 3.6 mV
+with both switches. A step 25 ns before the edge left 749 mV and 179 mV, and
+was decided 0 with the NMOS alone and 1 with both switches. At tt both switches leave the same plate levels
+within 0.1 mV. The same holds for vip when vref steps while the measure bench
+bisects it: with inp at 1.5 V and vref stepped from 0.12 to 1.505 V at the start
+of a 50 ns track phase, vip was 357 mV above vcm at the edge with the NMOS alone
+and the decision was wrong, and 1.2 mV with both switches and the decision
+right. The readpath bench at ss_cold then read all 14 bits right, with vim
+0.13 to 0.17 V above vcm at the edge of each stored 1 read after a 0, while
+the sense node was still rising. The sense node now reaches 1.53 V rather than
+1.55 V by the edge, because it charges the whole sampling capacitor instead of
+one whose top plate follows.
+
+The PMOS devices add about 6 fF to each top plate. This lowers the gain from
+the bottom plates to the latch gates (the noise bench's attenuation) from 0.659
+to 0.627 at tt and from 0.632 to 0.595 at ss_cold, and scales the input-referred
+trim range and latch noise by about 5%. At ss_cold the large positive codes
+grow by more, because the offset there is already far from linear in the code.
+A linear 6 fF on each plate of the previous sampler moves the offset of code 64
+at ss_cold as much as the PMOS devices do (36.4 and 36.8 mV against 33.5 mV, a
+bisection of the comparator alone), so the cause is the capacitance and not the
+switches' charge. The offset before trim and the offset with the code held also
+grew, most at -40 C and 1.62 V. The mismatch of the new devices and the change
+of their channel charge with temperature are suspected, and no run has
+separated the two yet. Smaller PMOS switches (2 and 4 um) were
+tried at ss_cold: they settle almost as fast (a plate 4.5 mV and 4.0 mV above
+vcm 54 ns after a full step), but the trimsweep bench's search did not converge
+at code 104 and code 123 with them, so the 8 um device was kept.
+
+The figures before and after the change, all from signoff sim on the
+schematic, are given below. Every row is still met at these corners. The
+trimsweep bench was also run after the change at sf_cold, ff_hot and fs_hot,
+where the largest step is 0.67, 1.09 and 0.99 mV. The trim figures are the
+largest over the row's samples (8 at 27 C and 1.8 V, 4 at each of the four
+supply and temperature ends), and the draws differ between the two circuits
+because the new devices take their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, figure
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+   * - trimsweep, range_positive_mv
+     - 62.4
+     - 66.0
+     - 89.6
+     - 112.9
+   * - trimsweep, range_negative_mv
+     - 62.5
+     - 66.1
+     - 48.1
+     - 50.7
+   * - trimsweep, step_max_mv (limit 2)
+     - 0.80
+     - 0.82
+     - 1.40
+     - 1.88
+   * - trimsweep, nonmonotonic_steps
+     - 0
+     - 0
+     - 0
+     - 0
+   * - trim, offset_trimmed_mv (limit 2)
+     - 0.57
+     - 0.72
+     - 0.66
+     - 0.68
+   * - trim, offset_held_mv (limit 5)
+     - 1.50
+     - 2.94
+     - 1.54
+     - 2.97
+   * - trim, offset_untrimmed_mv
+     - 6.99
+     - 9.51
+     - 6.66
+     - 8.70
+   * - noise, input_noise_mv (limit 1)
+     - 0.465
+     - 0.483
+     - 0.404
+     - 0.423
+   * - noise, attenuation
+     - 0.659
+     - 0.627
+     - 0.632
+     - 0.595
+   * - noise, sampling_cap (fF)
+     - 100.0
+     - 100.0
+     - 114.5
+     - 114.5
+   * - cmp_excursion, top_max_v
+     - 1.034
+     - 1.009
+     - 1.536
+     - 1.101
+   * - cmp_excursion, top_min_v
+     - 0.212
+     - 0.249
+     - 0.356
+     - 0.356
+   * - cmp_excursion, decision_errors
+     - 0
+     - 0
+     - 0
+     - 0
+
+The margin of trim_step at ss_cold is now 0.12 mV and that of offset_held about
+2 mV, so the drawn core's plate wiring must be kept small.
+
+Held cells flipped by the simulator at tt
+-----------------------------------------
+
+In the same CI run 4 bits were wrong at tt, the stored zeros of column 6 read
+as ones after the read_snm sweep of row 3, column 6. The cells were not misread
+but had flipped. A run of the pattern bench's first pattern up to the read of
+row 0, column 6, with the nodes along the path saved (schematic, tt, the
+pattern bench's options ``klu reltol=1e-3 bypass=1``), shows the held zeros of
+column 6 in rows 0, 2 and 4 all flipping within one time step, from 2028.6 to
+2033.8 ns, while the force ramp of the sweep passed 0.6 V. Across that step
+their wordline stayed at 0 V and their loop TGs on, the column's bitlines moved
+by under 1 mV and the array supplies by nothing, and q overshot to 1.84 V.
+Only the swept column's qb bus was moving, by 20 mV, coupled to every held qb
+node of that column through its off sense TG. The same run with ``bypass=0``
+holds every cell and reads row 0 right, and so does the run with bypass on and
+the complementary top-plate switch, whose only effect here is on the time
+steps. The flip is an artefact of device bypass, not of the circuit. The
+pattern bench and the readpath bench run with bypass off, which took 5.4
+minutes against 4.5 for the same 11,540 time points in these runs. Because the
+flip depends on the exact time steps, the readpath bench, which holds the same
+sweep, write and reads of column 6 with a shorter history, reads them right at
+tt on both circuits, and so did an earlier form of it with bypass on.
+
+With the complementary top-plate reset and bypass off, the pattern bench read
+0 of 128 bits wrong at each of tt, ss_cold, ff_hot, sf_cold and fs_hot
+(signoff sim, schematic), in 33 to 53 minutes a corner with two corners run at
+once.
+
+Write after read_snm skipped by the pattern bench
+-------------------------------------------------
+
+The pattern bench gave its write to row 4 right after the read_snm sweep two
+cfg_clk edges, as a write after a write. After an operation that opened a row,
+probe_ctrl closes the cuts on the second edge and raises the wordline on the
+third, so that write never took place, which the same run shows: cell 4, 6,
+flipped to 1 in the sweep, still held 1 after its write of 0. The tester now gives a write that follows an opened
+row three edges, and the datasheet lists that case.
 
 Memory of the long transients
 -----------------------------

@@ -36,7 +36,9 @@ Plan review
        sense turns on, sense turns off one edge before cuts close, and an
        address change passes through idle.
      - The pattern bench at every corner, with addresses changing between
-       reads, and the logic bench, which checks the line order edge by edge. In the CI run it read 0 bits wrong at ff_hot, fs_hot and sf_cold; the misses at ss_cold and tt are open (design notes).
+       reads, and the logic bench, which checks the line order edge by edge. With the complementary top-plate reset and bypass off, signoff sim of the
+       pattern bench read 0 of 128 bits wrong at each of the five corners
+       (schematic). The readpath bench repeats the read_snm case in a short run.
    * - R3
      - The trim weight follows I/gm of the input pair, which moves about four
        times over the corners, so 63 units cannot meet both range and step.
@@ -69,8 +71,13 @@ Plan review
      - blocks comparator mode at ss_cold
      - Column and pad TGs at ten times cell size; the tester tracks for
        several microseconds inside the dead band.
-     - Open: the force-step settling run at ss_cold through the whole path
-       and the comparator-mode make target at ss_cold are not built yet.
+     - The readpath bench at ss_cold: in a dynamic read the cell lifts the
+       sense node through its cell-size sense TG and the column and pad TGs
+       from about 0.3 V to 1.53 V in the 28 ns from sense on to the sampling
+       edge, with the bottom plate within 2 mV of it (schematic). The misses
+       at ss_cold were in the sampler's top-plate reset (design notes). Open:
+       the force-step settling run at ss_cold through the whole path and the
+       comparator-mode make target at ss_cold are not built yet.
    * - R7
      - A low-held input leaks up through its off force TG at ff_hot and fs_hot
        after a sweep that ends at vdd.
@@ -78,7 +85,9 @@ Plan review
      - The force pin is held at 0 V during reads, and the read window from
        open to close stays under 200 ns.
      - The pattern bench at every corner, with a sweep to vdd before the
-       readback. In the CI run it read 0 bits wrong at ff_hot, fs_hot and sf_cold; the misses at ss_cold and tt are open (design notes).
+       readback. With the complementary top-plate reset and bypass off, signoff sim of the
+       pattern bench read 0 of 128 bits wrong at each of the five corners
+       (schematic). The readpath bench repeats the read_snm case in a short run.
    * - R8
      - Transient bisection of every level needs about 1,350 decisions a mode,
        past the CI time.
@@ -145,7 +154,9 @@ Second review
      - blocks
      - A TG between the sense node and the sense pin, off during dynamic
        reads.
-     - The pattern bench, with 20 pF and 10 GOhm on the sense pin. In the CI run it read 0 bits wrong at ff_hot, fs_hot and sf_cold; the misses at ss_cold and tt are open (design notes).
+     - The pattern bench, with 20 pF and 10 GOhm on the sense pin. With the complementary top-plate reset and bypass off, signoff sim of the
+       pattern bench read 0 of 128 bits wrong at each of the five corners
+       (schematic).
    * - S5
      - A write after a read_snm turns on a wordline while the other columns'
        bitlines are still low, and overwrites the other cells of that row.
@@ -153,7 +164,10 @@ Second review
      - Every bitline is precharged for at least one cfg_clk edge with every
        wordline off before any wordline turns on.
      - The pattern bench writes in scattered order and writes another row
-       right after a read_snm. In the CI run it read 0 bits wrong at ff_hot, fs_hot and sf_cold; the misses at ss_cold and tt are open (design notes).
+       right after a read_snm, which now gets the three cfg_clk edges it
+       needs; before, that write did not take place (design notes). With the complementary top-plate reset and bypass off, signoff sim of the
+       pattern bench read 0 of 128 bits wrong at each of the five corners
+       (schematic). The readpath bench repeats the read_snm case in a short run.
 
 Review of the revised plan
 --------------------------

@@ -44,7 +44,11 @@ items and its tt run was killed for want of memory; since then the pattern
 bench runs each pattern in a process of its own and signoff runs six runs at
 once. The tt figure of function_corners is from the same bench run alone with
 `signoff sim` at tt before that change, and the run took 80 minutes against the
-30-minute aim. "Typical" is tt, 1.8 V, 27 C; "worst" is the worst over the five corners
+30-minute aim. The sampler's complementary top-plate reset came after that run.
+The function_corners figures are from `signoff sim` of the pattern bench at each
+corner after it, and the comparator figures that it moves were run again at tt
+and ss_cold (trimsweep also at the other three corners); doc/design_notes.rst
+gives them before and after. "Typical" is tt, 1.8 V, 27 C; "worst" is the worst over the five corners
 of the limits file (tt, ss_cold, ff_hot, sf_cold, fs_hot), and over the mismatch
 seeds where the row draws them. Error and offset figures are magnitudes.
 
@@ -55,17 +59,17 @@ seeds where the row draws them. Error and offset figures are magnitudes.
 | snm_write_error | 5 % at most | 0.61 % | 2.72 % (fs_hot) | snm |
 | snm_*_error_2pct (stretch) | 2 % at most | as above | write misses: 2.54 % (ff_hot), 2.72 % (fs_hot) | snm |
 | raw_drop, at 125 C | 1 % of vdd at most | 0.044 % | 0.48 % (fs_hot) | drop |
-| offset_trimmed, 27 C and 1.8 V, 8 seeds | 2 mV at most | 0.57 mV | 0.71 mV (sf_cold) | trim |
-| offset_held, -40 and 125 C by 1.62 and 1.98 V, 4 seeds | 5 mV at most | 1.50 mV | 2.72 mV (ff_hot, 125 C, 1.98 V) | trim |
-| offset_untrimmed (reported), 8 seeds | none | 6.99 mV | 7.36 mV (ff_hot) | trim |
-| trim_range_positive | 30 mV at least | 62.4 mV | 48.8 mV (sf_cold) | trimsweep |
-| trim_range_negative | 30 mV at least | 62.5 mV | 48.1 mV (ss_cold) | trimsweep |
-| trim_step | 2 mV at most | 0.80 mV | 1.40 mV (ss_cold) | trimsweep |
+| offset_trimmed, 27 C and 1.8 V, 8 seeds | 2 mV at most | 0.72 mV | 0.72 mV (tt); 0.68 mV at ss_cold; the other corners not re-run | trim |
+| offset_held, -40 and 125 C by 1.62 and 1.98 V, 4 seeds | 5 mV at most | 2.94 mV | 2.97 mV (ss_cold, -40 C, 1.62 V); the other corners not re-run | trim |
+| offset_untrimmed (reported), 8 seeds | none | 9.51 mV | 9.51 mV (tt); 8.70 mV at ss_cold; the other corners not re-run | trim |
+| trim_range_positive | 30 mV at least | 66.0 mV | 51.4 mV (sf_cold) | trimsweep |
+| trim_range_negative | 30 mV at least | 66.1 mV | 50.7 mV (ss_cold) | trimsweep |
+| trim_step | 2 mV at most | 0.82 mV | 1.88 mV (ss_cold) | trimsweep |
 | trim_monotonic | 0 at most | 0 | 0 | trimsweep |
-| input_noise (estimate from .noise and kT/C) | 1 mV rms at most | 0.46 mV | 0.59 mV (ff_hot) | noise |
+| input_noise (estimate from .noise and kT/C) | 1 mV rms at most | 0.48 mV | 0.42 mV at ss_cold; the other corners not re-run (0.59 mV at ff_hot before) | noise |
 | supply_current, 10 MHz decisions | 50 uA at most | 17.9 uA | typical only | current |
 | function_typical (measure.read_error_pct) | 5 % at most | 0.083 % (66 decisions) | typical only | measure |
-| function_corners (pattern.bit_errors) | 0 at most | 4 bits, missed | 57 bits (ss_cold), missed; 0 at ff_hot, fs_hot, sf_cold | pattern |
+| function_corners (pattern.bit_errors) | 0 at most | 0 bits | 0 bits at every corner | pattern |
 | logic_bench (failures) | 0 at most | 0 | no corners | logic_tb |
 | logic_reset (unknowns after reset) | 0 at most | 0 | no corners | logic_tb |
 | model_agreement | 1 point at most | not built | | model |
