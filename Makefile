@@ -53,9 +53,15 @@ bench: rtl
 measure: rtl
 	signoff sim signoff/snm_probe.toml measure --corner tt
 
-# six runs at once: a whole-macro transient grows to about 3.5 GB, and 24 GB must hold them
+# every configuration at once, eight runs in all, each shown whole when it ends
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(SIGNOFF_CONFIGS))
+JOBS_snm_probe := 6
 signoff: rtl layout
-	@for config in $(SIGNOFF_CONFIGS); do echo "== signoff run $$config"; signoff run -j 6 $$config || exit 1; done
+	@$(MAKE) --no-print-directory -j $(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)
+
+signoff-%:
+	@echo "== signoff run signoff/$*.toml"
+	@signoff run -j $(or $(JOBS_$*),1) signoff/$*.toml
 
 # the test command: tests, then every sign-off configuration
 check: test signoff
