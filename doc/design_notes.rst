@@ -172,10 +172,15 @@ Memory of the long transients
 -----------------------------
 
 In the CI run the pattern bench at tt was killed by the kernel for want of
-memory, with five pattern runs and the measure bench in flight. A session of
-the shared library grows by about 50 kB a time point (130 MB for 2,500 points
-in a check at tt), so a pattern run of 70,000 points reached 4.3 GB. Each
-pattern now runs in a process of its own, one after the other, which also
-suits the co-simulated logic, since Icarus cannot be loaded twice in one
-process, and signoff runs six runs at once. Where the growth comes from is not
-found yet; ngspice's esave none did not change it.
+memory. A session of the shared library grew by about 50 kB a time point, so a
+pattern run of 70,000 points reached 4.3 GB. Short runs of the tester deck at
+tt, with the comparator deciding every 100 ns, each with one suspect removed,
+gave the same growth without the co-simulated logic (nodes driven by fixed
+sources) and without the external sources (pulse sources), while one ``tran``
+to the end, with no stop or breakpoint, grew by 16 MB over 6,431 points. On a
+200-node RC ladder the cause showed directly: ngspice keeps the deck's
+``.save`` lines as debug entries, like ``stop when``, and the session's
+``delete all`` before each advance removed them before the transient began, so
+ngspice then stored every node of the macro at every point. The session now
+deletes only its own stops, by number from ``status``. The same whole-macro
+run then grew by 1.3 MB over 5,537 points, from 1,571 MB after loading.

@@ -145,6 +145,9 @@ class Library:
         return 0
 
     def command(self, text):
+        # only the lines of the current command are read, so the log is kept short
+        if len(self.lines) > 20000:
+            del self.lines[:-1000]
         start = len(self.lines)
         status = self.handle.ngSpice_Command(text.encode())
         found = failures(self.lines[start:])
@@ -162,6 +165,17 @@ class Library:
         found = failures(self.lines[start:])
         if found:
             raise SimulationError("deck did not load: " + "; ".join(found))
+
+    def stops(self):
+        start = len(self.lines)
+        self.command("status")
+        numbers = []
+        for line in self.lines[start:]:
+            words = line.split()
+            if len(words) > 1 and words[0].isdigit() and words[1] == "stop":
+                numbers.append(int(words[0]))
+        del self.lines[start:]
+        return numbers
 
     def vector(self, name):
         pointer = self.handle.ngGet_Vec_Info(name.encode())
@@ -278,7 +292,11 @@ class Session:
             return self.time
         target = self.time + duration
         library = self.library
-        library.command("delete all")
+        # The deck's .save lines are debug entries like the stops, so "delete all" would drop
+        # them too, and a transient begun without them keeps every node (50 kB a time point
+        # on the whole macro). Only the stops are deleted.
+        for number in library.stops():
+            library.command(f"delete {number}")
         # the breakpoint puts a time point exactly on the target, and the stop pauses there
         library.command(f"stop when time >= {target - 1e-6 * self.step!r}")
         for time in sorted({target, *self.corners()}):

@@ -83,6 +83,18 @@ def test_kit_inverter_matches_batch_pwl(run_folder):
     assert final < 0.01
 
 
+def test_save_list_holds_across_advances():
+    # a stop is set before the transient begins, and the deck's .save must still apply
+    deck = RC.replace("c1 out 0 1n", "c1 out 0 1n\nr2 in mid 1k\nc2 mid 0 1n").replace(".end", ".save v(out)\n.end")
+    with Session(deck) as session:
+        session.set("vin", 1.0)
+        for _ in range(3):
+            session.advance(0.5e-6)
+        assert session.voltage("out") == pytest.approx(ramp_response(1.5e-6, 0, 1.0, 1e-9), abs=2e-5)
+        with pytest.raises(KeyError):
+            session.voltage("mid")
+
+
 def test_bad_deck_raises():
     with pytest.raises(SimulationError, match="unknown subckt"):
         Session("bad\nvin in 0 dc 0 external\nxq out in nosuchcell\n.end\n")
