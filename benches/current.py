@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import macro  # noqa: E402
-from snmtester.ngspice import parse_figures  # noqa: E402
+from snmtester.ngspice import run_batch  # noqa: E402
 
 START, STOP = 0.5e-6, 2.5e-6
 CONFIG = {"op": 5, "row": 8, "col": 2}
@@ -52,8 +52,7 @@ def deck(vdd, header, probe):
     return "\n".join(lines) + "\n"
 
 
-def measured(text, name):
-    figures = parse_figures(text.splitlines())
+def measured(figures, name):
     if name not in figures:
         raise RuntimeError(f"the measure {name} is missing from the log")
     return figures[name]
@@ -61,11 +60,12 @@ def measured(text, name):
 
 def main():
     folder, vdd, header = macro.conditions()
-    text = macro.run_ngspice(deck(vdd, header, macro.probe_file(folder)), folder, "current")
+    run = run_batch(deck(vdd, header, macro.probe_file(folder)), folder, "current")
     # the source delivers current out of its positive node, which ngspice counts negative
-    print(f"supply_ua = {-measured(text, 'supply') * 1e6:.3f}")
-    print(f"cell_supply_ua = {-measured(text, 'cell') * 1e6:.3f}")
+    print(f"supply_ua = {-measured(run.figures, 'supply') * 1e6:.3f}")
+    print(f"cell_supply_ua = {-measured(run.figures, 'cell') * 1e6:.3f}")
     print(f"decisions = {round((STOP - START) * 10e6)}")
+    print(f"time_points = {run.rows}")
 
 
 if __name__ == "__main__":

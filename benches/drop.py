@@ -7,6 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import macro  # noqa: E402
 import snm  # noqa: E402
+from snmtester.ngspice import run_batch  # noqa: E402
 
 STEP = 0.01
 CELL = f"xcore.xr{snm.ROW}.xc{snm.COLUMN}"
@@ -19,7 +20,7 @@ def uniform(value):
 def deck(vdd, header, stored):
     base = snm.deck(vdd, header, {}).split(".control")[0].splitlines()
     base = [line for line in base if not line.startswith(".nodeset")]
-    lines = base + macro.pattern_nodesets(stored, vdd, skip_row=snm.ROW) + [".control", "set wr_singlescale"]
+    lines = base + macro.pattern_nodesets(stored, vdd, skip_row=snm.ROW) + [".control"]
     for half in (0, 1):
         node_in, node_out = ("il", "q") if half == 0 else ("ir", "qb")
         for row, name in ((snm.ROW, "cell"), (macro.CAL_ROW, "cal")):
@@ -49,7 +50,7 @@ def main():
     for value in (0, 1):
         run = folder / f"q{value}"
         run.mkdir(exist_ok=True)
-        macro.run_ngspice(deck(vdd, header, uniform(value)), run, "drop")
+        run_batch(deck(vdd, header, uniform(value)), run, "drop")
         drop, count = worst_drop(run)
         print(f"drop_q{value}_mv = {drop * 1e3:.4f}")
         worst, points = max(worst, drop), points + count

@@ -1,8 +1,6 @@
 """Deck pieces for the whole-macro benches: the array-line table of each operation, sources and stored patterns."""
 
 import os
-import re
-import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -77,6 +75,13 @@ def pattern_nodesets(stored, vdd, skip_row=None, name="xcore"):
     return lines
 
 
+# Under HSPICE compatibility, which the kit needs, ngspice solves each DC sweep point from a
+# cold start (about 160 Newton iterations a point on the whole macro) unless the circuit holds
+# an event-driven instance, when it starts each point from the last. A bridge from ground
+# stands in for one in every DC deck.
+WARM_START = ["awarm [0] [warm] warm_start", ".model warm_start adc_bridge in_low=0.5 in_high=0.5"]
+
+
 def conditions():
     """Corner, supply and folder from signoff's environment, or typical values when run by hand."""
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/bench")).resolve()
@@ -115,40 +120,13 @@ def comparator_file():
     return os.environ.get("SNM_COMPARATOR") or str(ROOT / "spice/comparator.spice")
 
 
-# The start-up file that signoff gives selects HSPICE compatibility, under which ngspice took
-# about 160 Newton iterations a DC point on the whole macro, against a few without it. The
-# whole-macro benches use the project's own start-up file, which differs only in that mode.
-# nf is 1 on every device, so the nf against w rule that the mode asserts does not apply.
-START_UP = ROOT / "spice/ngspice"
-
-
-def use_start_up():
-    os.environ["SPICE_USERINIT_DIR"] = str(START_UP)
-
-
 def simulated_probe(folder, options="klu", **settings):
     """The whole macro on the tester's interface, in one transient of the shared library."""
     from snmtester.simulated import SimulatedProbe
-    use_start_up()
     probe = SimulatedProbe(folder / "tester", probe=probe_file(folder), **settings)
     probe.netlists.append(Path(comparator_file()))
     probe.header += f"\n.option {options}"
     return probe
-
-
-def run_ngspice(deck_text, folder, name):
-    """Run a batch deck; any error line or a non-zero exit raises."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    log = folder / f"{name}.log"
-    use_start_up()
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    bad = [line for line in (done.stdout + done.stderr).splitlines()
-           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted|.*no such vector", line)]
-    if done.returncode or bad:
-        raise RuntimeError(f"ngspice failed on {deck}: {bad[:2] or done.returncode}; see {log}")
-    return done.stdout
 
 
 def read_table(path, columns):

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import macro  # noqa: E402
 from snmtester import butterfly, cal  # noqa: E402
+from snmtester.ngspice import run_batch  # noqa: E402
 
 ROW, COLUMN = 5, 2
 STEP = 0.005
@@ -36,8 +37,8 @@ def deck(vdd, header, sweeps):
              macro.core_instance(),
              "xbare bbl bblb bwl bq bqb fsrc fsrc vdd 0 sram6t",
              "vbwl bwl 0 dc 0", "vbbl bbl 0 dc 0", "vbblb bblb 0 dc 0",
-             *macro.pattern_nodesets(checkerboard, vdd, skip_row=ROW),
-             ".control", "set wr_singlescale"]
+             *macro.pattern_nodesets(checkerboard, vdd, skip_row=ROW), *macro.WARM_START,
+             ".control"]
     for name, (op, row, half, mode) in sweeps.items():
         wordline, bl, blb = bare_levels(mode, vdd)
         lines += macro.line_alters(macro.target_lines(op, row, COLUMN, half), vdd)
@@ -62,7 +63,7 @@ def main():
         for half in (0, 1):
             sweeps[f"{mode}_cell_h{half}"] = (op, ROW, half, mode)
             sweeps[f"{mode}_cal_h{half}"] = (op, macro.CAL_ROW, half, mode)
-    macro.run_ngspice(deck(vdd, header, sweeps), folder, "snm")
+    run_batch(deck(vdd, header, sweeps), folder, "snm")
 
     points = 0
     for mode in MODES:

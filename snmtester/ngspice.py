@@ -3,27 +3,41 @@ import math
 import os
 import re
 import subprocess
+import tomllib
+from collections import namedtuple
 from pathlib import Path
 
 import numpy
 
 LIBRARY = "/usr/local/lib/libngspice.so"
 LIBRARY_VARIABLE = "NGSPICE_LIBRARY"
+CONFIG = Path(__file__).resolve().parent.parent / "signoff/snm_probe.toml"
 
-SETUP_COMMANDS = (
+# signoff's start-up lines for the kit; its own file is read in their place when signoff runs
+KIT_START_UP = (
     "set num_threads=1",
-    "set ngbehavior=hsa",
     "set ng_nomodcheck",
     "set norefvalue",
+    "set numdgt=10",
+    "set ngbehavior=hsa",
 )
 
 FAILURE_PATTERNS = (
     re.compile(r"^\s*(internal )?error\b", re.IGNORECASE),
+    re.compile(r"^\s*fatal\b", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"cannot recover", re.IGNORECASE),
     re.compile(r"no circuit loaded", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"vector \S+ is not available", re.IGNORECASE),
+    re.compile(r"unable to open input file", re.IGNORECASE),
+    re.compile(r"too (few|many) parameters for subcircuit", re.IGNORECASE),
 )
+
+DATA_ROWS = re.compile(r"^\s*No\. of Data Rows\s*:\s*(\d+)\s*$")
+
+Batch = namedtuple("Batch", "figures log rows")
 
 EXTERNAL_SOURCE = re.compile(r"^\s*(v\S*)\s+\S+\s+\S+\s+dc\s+0\s+external\s*$", re.IGNORECASE)
 
@@ -34,6 +48,24 @@ FIGURE = re.compile(
 
 class SimulationError(RuntimeError):
     pass
+
+
+def start_up_lines(config=CONFIG):
+    """ngspice's start-up settings: signoff's file where signoff gives one, else the kit's lines
+    and the [spice] init lines of the configuration, as signoff writes them."""
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    if folder:
+        path = Path(folder) / ".spiceinit"
+        if not path.is_file():
+            raise SimulationError(f"SPICE_USERINIT_DIR names {folder}, which holds no .spiceinit")
+        return [line for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    try:
+        init = tomllib.loads(Path(config).read_text()).get("spice", {}).get("init", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"cannot read the start-up lines of {config}: {error}") from None
+    if not isinstance(init, list) or not all(isinstance(line, str) for line in init):
+        raise SimulationError(f"{config}: [spice] init must be a list of lines")
+    return [*KIT_START_UP, *init]
 
 
 def failures(lines):
@@ -233,7 +265,7 @@ class Session:
         self.schedules = {name: Schedule() for name in external_sources(deck)}
         self.library.session = self
         try:
-            for command in SETUP_COMMANDS:
+            for command in start_up_lines():
                 self.library.command(command)
             if source_file is None:
                 self.library.circuit(deck.splitlines())
@@ -347,15 +379,24 @@ class Session:
 
 
 def run_batch(deck, folder, name="deck", timeout=None):
+    """Run a deck with ngspice -b in folder, on the same start-up settings as a session.
+    Any failure line or a non-zero exit raises; returns the figures it printed, its log and
+    the number of data rows of its analyses."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     text = deck.read_text() if isinstance(deck, Path) else deck
     path.write_text(text if text.endswith("\n") else text + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        start_up = folder / "start_up"
+        start_up.mkdir(exist_ok=True)
+        (start_up / ".spiceinit").write_text("\n".join(start_up_lines()) + "\n")
+        environment["SPICE_USERINIT_DIR"] = str(start_up)
     result = subprocess.run(
         ["ngspice", "-b", path.name],
         cwd=folder,
+        env=environment,
         capture_output=True,
         text=True,
         timeout=timeout,
@@ -365,9 +406,13 @@ def run_batch(deck, folder, name="deck", timeout=None):
     lines = log.splitlines()
     found = failures(lines)
     if result.returncode != 0 or found:
-        detail = "; ".join(found) or f"exit status {result.returncode}"
-        raise SimulationError(f"{path}: {detail}")
-    return parse_figures(lines)
+        detail = "; ".join(found[:3]) or f"exit status {result.returncode}"
+        raise SimulationError(f"{path}: {detail}; see {folder / (name + '.log')}")
+    return Batch(parse_figures(lines), log, data_rows(lines))
+
+
+def data_rows(lines):
+    return sum(int(match.group(1)) for match in map(DATA_ROWS.match, lines) if match)
 
 
 def parse_figures(lines):

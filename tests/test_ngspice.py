@@ -5,7 +5,8 @@ import pytest
 
 from conftest import CASES, case_text
 from snmtester import butterfly
-from snmtester.ngspice import Session, SimulationError, parse_figures, read_wrdata, run_batch
+from snmtester.ngspice import (KIT_START_UP, Session, SimulationError, parse_figures, read_wrdata, run_batch,
+                                start_up_lines)
 
 RC = """rc through an external source
 vin in 0 dc 0 external
@@ -68,7 +69,7 @@ def test_kit_inverter_matches_batch_pwl(run_folder):
         case_text("inverter_pwl.sp", RISE_START=start, RISE_END=start + rise, STOP=stop,
                   EARLY=early, LATE=late),
         run_folder,
-    )
+    ).figures
     with Session(case_text("inverter.sp"), max_step=10e-12) as session:
         session.advance(start)
         assert session.voltage("out") == pytest.approx(1.8, abs=1e-3)
@@ -170,7 +171,7 @@ def test_deck_from_file(run_folder):
 
 
 def half_cell_curves(folder, wordline, bitline):
-    figures = run_batch(case_text("half_cells.sp", WL=wordline, BL=bitline), folder)
+    figures = run_batch(case_text("half_cells.sp", WL=wordline, BL=bitline), folder).figures
     assert 0 < figures["q_high"] <= 1.8
     table = read_wrdata(folder / "curves.txt", columns=3)
     return (table[:, 0], table[:, 1]), (table[:, 0], table[:, 2])
@@ -190,6 +191,61 @@ def test_kit_butterflies(run_folder):
 def test_batch_failure_raises(run_folder):
     with pytest.raises(SimulationError):
         run_batch("broken\nxq a b nosuchcell\n.control\nop\n.endc\n.end\n", run_folder)
+
+
+@pytest.mark.parametrize("line", ["print v(nothere)", "wrdata out.txt v(nothere)", "source /nonexistent/deck.sp"])
+def test_batch_garbled_control_raises(run_folder, line):
+    with pytest.raises(SimulationError):
+        run_batch(f"garbled\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n{line}\n.endc\n.end\n", run_folder)
+
+
+def test_batch_counts_data_rows(run_folder):
+    deck = "rows\nv1 a 0 1\nr1 a 0 1k\n.control\nop\ndc v1 0 1 0.1\nprint v(a)[3]\n.endc\n.end\n"
+    run = run_batch(deck, run_folder)
+    assert run.rows == 1 + 11
+    assert "No. of Data Rows" in run.log
+
+
+# (-2)**3 is -8 under ngspice's HSPICE compatibility and +8 without it, so the two ways of
+# running ngspice must print the same sign
+POWER = "power sign\n.param p = (-2)**3\nvin in 0 dc {p}\nr1 in 0 1k\n"
+
+
+def test_batch_and_session_share_the_start_up(run_folder):
+    batch = run_batch(POWER + ".control\nop\nlet level = v(in)\nprint level\n.endc\n.end\n", run_folder)
+    assert batch.figures["level"] == pytest.approx(-8.0)
+    with Session(POWER + "vx x 0 dc 0 external\nrx x 0 1k\n.end\n") as session:
+        session.advance(1e-9)
+        assert session.voltage("in") == pytest.approx(-8.0)
+
+
+def test_start_up_from_signoff(tmp_path, monkeypatch):
+    (tmp_path / ".spiceinit").write_text("* signoff's file\nset num_threads=1\n\nset ngbehavior=hsa\nset wr_singlescale\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    assert start_up_lines() == ["set num_threads=1", "set ngbehavior=hsa", "set wr_singlescale"]
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "empty"))
+    with pytest.raises(SimulationError, match="no .spiceinit"):
+        start_up_lines()
+
+
+def test_start_up_from_configuration(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    config = tmp_path / "probe.toml"
+    config.write_text('[spice]\ninit = ["set wr_singlescale", "set wr_vecnames"]\n')
+    assert start_up_lines(config) == [*KIT_START_UP, "set wr_singlescale", "set wr_vecnames"]
+    config.write_text('[spice]\noptions = "reltol=1e-4"\n')
+    assert start_up_lines(config) == list(KIT_START_UP)
+
+
+@pytest.mark.parametrize("text", ['[spice]\ninit = "set wr_singlescale"\n', '[spice\ninit = []\n', '[spice]\ninit = [1]\n'])
+def test_garbled_start_up_raises(tmp_path, monkeypatch, text):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    config = tmp_path / "probe.toml"
+    config.write_text(text)
+    with pytest.raises(SimulationError):
+        start_up_lines(config)
+    with pytest.raises(SimulationError):
+        start_up_lines(tmp_path / "missing.toml")
 
 
 def test_parse_figures():
