@@ -73,8 +73,11 @@ class Bench(Session):
     """A session that can start its transient again at another temperature, keeping the circuit
     and so its mismatch draw."""
 
+    earlier_points = 0
+
     def restart(self, temp):
         self.check_open()
+        self.earlier_points += self.points
         self.library.command(f"option temp={float(temp)!r}")
         for name, schedule in self.schedules.items():
             self.schedules[name] = Schedule(schedule.values[-1])
@@ -96,6 +99,11 @@ class Comparator:
 
     def close(self):
         self.session.close()
+
+    @property
+    def points(self):
+        """Time points of every transient of the session."""
+        return self.session.earlier_points + self.session.points
 
     def __enter__(self):
         return self

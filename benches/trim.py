@@ -17,27 +17,30 @@ from snmtester.search import OutOfRange, trim_search  # noqa: E402
 
 SEARCH_TEMP = 27.0
 SEARCH_VDD = 1.8
-DECISIONS_PER_CODE = 4
-WINDOW = 0.04
-STEPS = 14
+
+# bisection windows and steps of each offset, 40 uV a step (160 uV for the offset before trim,
+# which has no limit); a result at the edge of its window is measured again over the whole range
+TRIMMED = (0.0025, 7)
+HELD = (0.005, 8)
+UNTRIMMED = (0.02, 8)
+WHOLE = (0.04, 14)
 
 
-def high_fraction(comparator, code, count=DECISIONS_PER_CODE):
-    """Share of high decisions at code with inp and inn both at vdd/2, as the tester trims."""
-    comparator.decide()
+def search_decision(comparator, code):
+    """One decision with inp and inn both at vdd/2 and the code in place a whole track phase
+    before it. The transient holds no noise, so more decisions at a code repeat the first."""
     comparator.track(0.0, code)
-    highs = 0
-    for _ in range(count):
-        high, _ = comparator.decide()
-        comparator.track()
-        highs += high
-    return highs / count
+    high, _ = comparator.decide()
+    return float(high)
 
 
-def offset_at(comparator, code):
-    comparator.decide()
+def offset_at(comparator, code, window, steps):
     comparator.track(0.0, code)
-    return comparator.offset(-WINDOW, WINDOW, STEPS)
+    offset = comparator.offset(-window, window, steps)
+    if abs(offset) < window - 2 * window * 2.0 ** -steps:
+        return offset
+    comparator.track(0.0)
+    return comparator.offset(-WHOLE[0], WHOLE[0], WHOLE[1])
 
 
 def main():
@@ -46,23 +49,24 @@ def main():
         if temp != SEARCH_TEMP:
             comparator.restart(SEARCH_TEMP, SEARCH_VDD)
         try:
-            code = trim_search(lambda code: high_fraction(comparator, code)).code
+            code = trim_search(lambda code: search_decision(comparator, code)).code
         except OutOfRange as error:
             # the offset lies past the trim range: the nearer end is held and measured like any code
             code = error.code
-        trimmed = offset_at(comparator, code)
-        untrimmed = offset_at(comparator, 0)
+        figures = {"trim_code": code}
         if (temp, vdd) == (SEARCH_TEMP, SEARCH_VDD):
-            held = trimmed
+            trimmed = offset_at(comparator, code, *TRIMMED)
+            figures["offset_trimmed_mv"] = figures["offset_held_mv"] = abs(trimmed) * 1e3
+            figures["offset_untrimmed_mv"] = abs(offset_at(comparator, 0, *UNTRIMMED)) * 1e3
         else:
+            # the rows of the trimmed and untrimmed offsets are judged at 27 C and 1.8 V only
             comparator.restart(temp, vdd)
-            held = offset_at(comparator, code)
-        decisions = comparator.decisions
-    print(f"trim_code = {code}")
-    print(f"offset_trimmed_mv = {abs(trimmed) * 1e3:.4f}")
-    print(f"offset_held_mv = {abs(held) * 1e3:.4f}")
-    print(f"offset_untrimmed_mv = {abs(untrimmed) * 1e3:.4f}")
+            figures["offset_held_mv"] = abs(offset_at(comparator, code, *HELD)) * 1e3
+        decisions, points = comparator.decisions, comparator.points
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"decisions = {decisions}")
+    print(f"time_points = {points}")
 
 
 if __name__ == "__main__":

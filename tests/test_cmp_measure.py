@@ -243,7 +243,7 @@ class FakeComparator:
 @pytest.mark.parametrize("crossing", [-40.5, 17.5])
 def test_trim_search_through_the_bench_finds_the_split(crossing):
     comparator = FakeComparator(crossing)
-    found = trim.trim_search(lambda code: trim.high_fraction(comparator, code))
+    found = trim.trim_search(lambda code: trim.search_decision(comparator, code))
     assert found.code in (math.floor(crossing), math.ceil(crossing))
 
 
