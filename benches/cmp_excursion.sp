@@ -63,6 +63,7 @@ while k < 17
   let k = k + 1
 end
 let decisions = 17
-print top_max_v top_min_v decisions decision_errors
+let time_points = length(time)
+print top_max_v top_min_v decisions decision_errors time_points
 .endc
 .end

@@ -179,6 +179,8 @@ set wr_singlescale
 set wr_vecnames
 * sample 5 ns before every rising edge
 tran 100n 7.05u 45n 0.5n
+let time_points = length(time)
+print time_points
 linearize
 wrdata ctrl_lines.txt v(vdd) v(rst_n) v(row3) v(row2) v(row1) v(row0) v(col2) v(col1) v(col0)
 + v(op2) v(op1) v(op0) v(half) v(din) v(xdut.l_cut0) v(xdut.l_frc0) v(xdut.l_sns0) v(xdut.l_wl0)

@@ -63,7 +63,8 @@ let attenuation = (split_up - split_down)/10m
 let gate_level = (gate_mid + gatem_mid)/2
 let hold_level = (p_mid + q_mid)/2
 let decisions = 2
-print integration attenuation gate_level hold_level decisions
+let time_points = length(time)
+print integration attenuation gate_level hold_level decisions time_points
 echo "integration_s = $&integration" > noise_levels.txt
 echo "attenuation = $&attenuation" >> noise_levels.txt
 alter vgate dc = $&gate_level

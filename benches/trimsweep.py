@@ -71,7 +71,7 @@ def main():
     folder, vdd, _, header = environment()
     with Comparator(folder, header, vdd) as comparator:
         offsets = sweep(comparator)
-        decisions = comparator.decisions
+        decisions, points = comparator.decisions, comparator.points
     with open(folder / "trimsweep.csv", "w") as table:
         table.write("code,offset_mv\n")
         for code in sorted(offsets):
@@ -79,6 +79,7 @@ def main():
     for name, value in sweep_figures(offsets).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"decisions = {decisions}")
+    print(f"time_points = {points}")
 
 
 if __name__ == "__main__":
