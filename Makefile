@@ -37,7 +37,7 @@ bench: rtl
 measure: rtl
 	signoff sim signoff/snm_probe.toml measure --corner tt
 
-# six runs at once: a whole-macro transient grows to about 3.5 GB, and 24 GB must hold them
+# six runs at once: a whole-macro run holds about 1.6 GB, and 24 GB must hold them
 signoff: rtl
 	@for config in $(SIGNOFF_CONFIGS); do echo "== signoff run $$config"; signoff run -j 6 $$config || exit 1; done
 

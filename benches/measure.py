@@ -15,12 +15,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import macro  # noqa: E402
 from snmtester import butterfly, procedure  # noqa: E402
+from snmtester.ngspice import run_batch  # noqa: E402
 
 ROW, COLUMN = 5, 2
 COARSE_STEP, FINE_STEP, FINE_SPAN = 0.025, 0.005, 0.04
-SETTLE = 4e-6
-MAX_STEP = 200e-9
+MAX_STEP = 500e-9
 CONFIG_PERIOD = 20e-9
+# The force source slews as a bench supply does. After a 1 ns edge ngspice restarts from a
+# step of picoseconds, so each reading took about 48 time points in place of about 30.
+FORCE_EDGE = 100e-9
+# 4 us from the middle of the force edge; near the trip point the sense pin is still a few
+# mV from its final level then, so the settling must not change between runs that are compared
+SETTLE = 4e-6 + FORCE_EDGE / 2
+# two refined levels a square corner, bisected in 0.16 mV steps within 5 mV of the voltmeter
+REFINE_POINTS, WINDOW, STEPS = 2, 0.005, 6
 
 
 def fine_levels(vdd, positions):
@@ -33,14 +41,20 @@ def fine_levels(vdd, positions):
 def bare_snm(folder, vdd, header):
     """Read SNM of sram6t alone, both inputs swept by one ideal source, bitlines and wordline at vdd."""
     deck = "\n".join(["bare cell read butterfly", header, f"vdd vdd 0 dc {vdd}", "vin in 0 dc 0",
-                      "xbare vdd vdd vdd q qb in in vdd 0 sram6t",
-                      ".control", "set wr_singlescale", f"dc vin 0 {vdd} 0.001", "wrdata bare.txt v(q) v(qb)",
+                      "xbare vdd vdd vdd q qb in in vdd 0 sram6t", *macro.WARM_START,
+                      ".control", f"dc vin 0 {vdd} 0.001", "wrdata bare.txt v(q) v(qb)",
                       "quit", ".endc", ".end"]) + "\n"
-    macro.run_ngspice(deck, folder, "bare")
+    run_batch(deck, folder, "bare")
     data = numpy.loadtxt(folder / "bare.txt", ndmin=2)
     if data.shape[1] != 3 or data.shape[0] < 100:
         raise RuntimeError(f"bare.txt: expected three columns of a sweep, found shape {data.shape}")
     return butterfly.read_snm((data[:, 0], data[:, 1]), (data[:, 0], data[:, 2]))
+
+
+def write_curves(path, raw, cal):
+    """Both halves' raw and cal curves, one force level a line, for a run whose SNM fails."""
+    columns = [raw[0].inputs, raw[0].outputs, raw[1].outputs, cal[0].outputs, cal[1].outputs]
+    numpy.savetxt(path, numpy.column_stack(columns), fmt="%.7f", header="force raw_left raw_right cal_left cal_right")
 
 
 def main():
@@ -48,7 +62,7 @@ def main():
     bare = bare_snm(folder, vdd, header)
     values = [(ROW + column) % 2 for column in range(macro.COLUMNS)]
 
-    probe = macro.simulated_probe(folder, max_step=MAX_STEP, config_period=CONFIG_PERIOD)
+    probe = macro.simulated_probe(folder, max_step=MAX_STEP, config_period=CONFIG_PERIOD, force_edge=FORCE_EDGE)
     with probe:
         probe.reset()
         trimmed = procedure.trim(probe, col=COLUMN, count=1)
@@ -59,9 +73,11 @@ def main():
         left_corners, right_corners = procedure.corners("read_snm", rough[0], rough[1])
         forces = fine_levels(vdd, [*left_corners, *right_corners])
 
-        result = procedure.measure(probe, "read_snm", ROW, COLUMN, forces, refine_points=2,
-                                   drop=trimmed.drop, count=1, settle=SETTLE)
+        result = procedure.measure(probe, "read_snm", ROW, COLUMN, forces, refine_points=REFINE_POINTS,
+                                   drop=trimmed.drop, window=WINDOW, steps=STEPS, count=1, settle=SETTLE,
+                                   record=lambda raw, cal: write_curves(folder / "curves.txt", raw, cal))
         decisions, points = probe.decisions, probe.points
+        time_points = probe.time_points
 
     print(f"trim_code = {trimmed.code}")
     print(f"read_snm_mv = {result.snm * 1e3:.3f}")
@@ -69,6 +85,7 @@ def main():
     print(f"read_error_pct = {butterfly.error_pct(result.snm, bare):.4f}")
     print(f"decisions = {decisions}")
     print(f"voltmeter_points = {points}")
+    print(f"time_points = {time_points}")
 
 
 if __name__ == "__main__":

@@ -139,8 +139,8 @@ def main():
     if len(sys.argv) == 3 and sys.argv[1] == "--inverse":
         print(json.dumps(run_pattern(int(sys.argv[2]), cells)))
         return
-    # Each pattern runs in a process of its own: the co-simulated logic cannot be loaded twice
-    # in one process, and one session's memory grows with its time points.
+    # Each pattern runs in a process of its own, because the co-simulated logic cannot be loaded
+    # twice in one process.
     totals = {"misses": [], "reads": 0, "decisions": 0, "window": 0.0, "points": 0}
     for inverse in (0, 1):
         done = subprocess.run([sys.executable, __file__, "--inverse", str(inverse)], capture_output=True, text=True)

@@ -10,14 +10,28 @@ DC sweeps under HSPICE compatibility
 The snm bench did not finish one DC sweep of the whole macro at ff_hot in 11
 minutes when run by signoff, while the same deck ran a sweep in about 80 s by
 hand. signoff's start-up file selects ngspice's HSPICE compatibility mode
-(``ngbehavior=hsa``). In that mode ngspice used the SPARSE solver and took
-about 160 Newton iterations a DC point on the whole macro (6,922 iterations
-for 41 points at ff_hot), against about 5 without it. With tight tolerances
-both modes give the same bare-cell curve to the last printed digit, so the
-mode changes convergence, not the models. The whole-macro benches start
-ngspice with the project's own start-up file, spice/ngspice/.spiceinit,
-which differs from signoff's only in that mode. nf is 1 on every device, so
-the rule on nf against w that the mode asserts for the kit does not apply.
+(``ngbehavior=hsa``), and in that mode ngspice took about 160 Newton
+iterations a DC point on the whole macro (6,922 iterations for 41 points at
+ff_hot), against about 5 without it. In that mode ngspice solves each point
+of a DC sweep from a cold start, with junction initial values, unless the
+circuit holds an event-driven (XSPICE) instance, in which case each point
+starts from the last. On a diode test deck the sweep took 2,510 iterations in
+the mode, 1,188 without it and 1,014 in the mode with an ``adc_bridge`` from
+ground added.
+
+A line added through the ``init`` key of the ``[spice]`` section does change
+the mode: ``unset ngbehavior`` after signoff's lines gave ``(-2)**3`` as +8 in
+place of the mode's -8. The mode is kept all the same, because the kit's
+models need it. Drain currents of nfet_01v8 at the ss and ff corners differ
+between the two modes in some bins: at ss, -40 C, 0.9 V gate and 0.1 V drain
+by 2.6 % for w=6.72 l=0.25 and 3.3 % for w=1.68 l=0.25, and by up to 24 % in
+weak inversion, while tt, sf and fs, the l=0.15 devices, pfet_01v8,
+res_high_po_0p35 and cap_mim_m3_1 agree to 1e-8 (model runs of single devices
+at tight tolerances). The mismatch sections also draw other samples for the
+same seed without the mode. Every ngspice run of the project therefore keeps
+signoff's start-up lines, and every DC deck of the whole macro carries a bridge
+from ground (``WARM_START`` in benches/macro.py) to keep the warm-started
+sweep. The cost stands in signoff/pending.
 
 Default solver on the whole macro
 ---------------------------------

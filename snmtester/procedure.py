@@ -105,8 +105,9 @@ def corners(op, left, right):
 
 def measure(
     probe, op, row, col, forces, refine_points=2, drop=0.0, window=0.01, steps=7, count=8,
-    settle=None,
+    settle=None, record=None,
 ):
+    """record, where given, is called with the raw and cal curves before the SNM is taken."""
     if op not in SNM_OPS:
         raise ValueError(f"{op} is not an SNM op")
     decisions, points = probe.decisions, probe.points
@@ -120,6 +121,8 @@ def measure(
             raw[half] = refine(probe, raw[half], indices, drop, window, steps, count)
 
     cal = {half: sweep(probe, op, CAL_ROW, col, half, forces, settle) for half in (0, 1)}
+    if record is not None:
+        record(raw, cal)
     left = Cal(*cal[0]).subtract(raw[0])
     right = Cal(*cal[1]).subtract(raw[1])
     return Measurement(

@@ -45,6 +45,7 @@ class SimulatedProbe(Probe):
         options="reltol=1e-4",
         max_step=10e-9,
         config_period=200e-9,
+        force_edge=EDGE,
         save=(),
     ):
         super().__init__()
@@ -53,8 +54,10 @@ class SimulatedProbe(Probe):
         self.folder.mkdir(parents=True, exist_ok=True)
         self.max_step = max_step
         self.config_period = config_period
+        self.force_edge = force_edge
         self.save = tuple(save)
         self.session = None
+        self.finished_points = 0
 
         signoff_header = os.environ.get("SIGNOFF_HEADER")
         if header is not None:
@@ -135,8 +138,13 @@ class SimulatedProbe(Probe):
 
     def close(self):
         if self.session is not None:
+            self.finished_points = self.session.points
             self.session.close()
             self.session = None
+
+    @property
+    def time_points(self):
+        return self.finished_points if self.session is None else self.session.points
 
     def __enter__(self):
         return self
@@ -175,7 +183,7 @@ class SimulatedProbe(Probe):
         self.drive(pins)
 
     def apply_level(self, pin, volts):
-        self.start().set(f"v{pin}", volts, EDGE)
+        self.start().set(f"v{pin}", volts, self.force_edge if pin == "force" else EDGE)
 
     def wait(self, seconds):
         self.start().advance(seconds)

@@ -100,3 +100,16 @@ def test_refine_outside_window_raises():
     # untrimmed, the comparator trips 12 mV off the reading, beyond a 5 mV window
     with pytest.raises(ValueError, match="outside"):
         procedure.refine(probe, rough, [10], window=0.005)
+
+
+def test_measure_records_its_curves_before_the_snm():
+    probe = FakeProbe()
+    trimmed = procedure.trim(probe)
+    forces = procedure.levels(probe.vdd, 0.02)
+    seen = []
+    result = procedure.measure(probe, "read_snm", 3, 2, forces, drop=trimmed.drop,
+                               record=lambda raw, cal: seen.append((raw, cal)))
+    assert len(seen) == 1
+    raw, cal = seen[0]
+    assert numpy.array_equal(raw[1].outputs, result.raw[1].outputs)
+    assert numpy.array_equal(cal[0].outputs, result.cal[0].outputs)
