@@ -12,6 +12,8 @@ from snmtester.ngspice import run_batch  # noqa: E402
 
 ROW, COLUMN = 5, 2
 STEP = 0.005
+# the cal drop changes by tens of uV over the sweep and is interpolated at the cell's levels
+CAL_STEP = 0.02
 MODES = {"hold": "hold_snm", "read": "read_snm", "write": "write_snm"}
 
 
@@ -43,7 +45,8 @@ def deck(vdd, header, sweeps):
         wordline, bl, blb = bare_levels(mode, vdd)
         lines += macro.line_alters(macro.target_lines(op, row, COLUMN, half), vdd)
         lines += [f"alter vbwl dc = {wordline}", f"alter vbbl dc = {bl}", f"alter vbblb dc = {blb}",
-                  f"dc vforce 0 {vdd} {STEP}", f"wrdata {name}.txt v(sense) v(bq) v(bqb)"]
+                  f"dc vforce 0 {vdd} {CAL_STEP if row == macro.CAL_ROW else STEP}",
+                  f"wrdata {name}.txt v(sense) v(bq) v(bqb)"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -69,11 +72,11 @@ def main():
     for mode in MODES:
         force, sense_left, bare_left, _ = curves(folder, f"{mode}_cell_h0")
         _, sense_right, _, bare_right = curves(folder, f"{mode}_cell_h1")
-        _, cal_left, _, _ = curves(folder, f"{mode}_cal_h0")
+        cal_force, cal_left, _, _ = curves(folder, f"{mode}_cal_h0")
         _, cal_right, _, _ = curves(folder, f"{mode}_cal_h1")
-        points += 4 * len(force)
-        left = cal.subtract((force, sense_left), (force, cal_left))
-        right = cal.subtract((force, sense_right), (force, cal_right))
+        points += 2 * len(force) + 2 * len(cal_force)
+        left = cal.subtract((force, sense_left), (cal_force, cal_left))
+        right = cal.subtract((force, sense_right), (cal_force, cal_right))
         measure = butterfly.write_snm if mode == "write" else butterfly.hold_snm
         structure = measure(left, right)
         bare = measure((force, bare_left), (force, bare_right))

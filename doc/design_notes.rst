@@ -17,7 +17,9 @@ of a DC sweep from a cold start, with junction initial values, unless the
 circuit holds an event-driven (XSPICE) instance, in which case each point
 starts from the last. On a diode test deck the sweep took 2,510 iterations in
 the mode, 1,188 without it and 1,014 in the mode with an ``adc_bridge`` from
-ground added.
+ground added. On the whole macro at tt (signoff's start-up lines, one hold
+sweep of the force from 0 to 0.3 V in 5 mV steps, schematic) the sweep took
+11,918 iterations and 395 s without the bridge and 379 iterations with it.
 
 A line added through the ``init`` key of the ``[spice]`` section does change
 the mode: ``unset ngbehavior`` after signoff's lines gave ``(-2)**3`` as +8 in
@@ -103,13 +105,23 @@ took about 500 points.
 Faster measure settings
 -----------------------
 
-Cutting the measure bench's voltmeter levels (50 mV coarse steps, 5 mV steps
-within 30 mV of each corner), its settling wait (2 us) and its refined points
-(one a corner), with a 1 us largest time step, gave a left curve that folded
-back in the rotated frame at tt, so no SNM came out. The settings that met
-the row (25 mV coarse steps, 5 mV within 40 mV of each corner, 4 us settling,
-200 ns largest step, two refined points a corner) were restored. That run took
-37 minutes.
+After a 1 ns force edge ngspice restarts from a step of picoseconds, so a
+voltmeter reading with 4 us of settling took about 48 time points. A force
+source that slews over 100 ns and a largest step of 500 ns took about 21, and
+the readings agreed within 1 uV away from the trip point and within 1.8 mV at
+it, where the sense pin is still about 18 mV from its final level after 4 us
+(reading runs at tt, schematic). The settling is counted from the middle of
+the edge.
+
+Two cuts failed at tt with "left curve folds back in the rotated frame". Taking
+the 25 mV coarse readings into the final curve mixed readings that had not
+settled after a 25 mV step near the trip point with the 5 mV ones. With one
+refined level a square corner (curves.txt of that run), the refined level at
+1.300 V lay 2.6 mV under the voltmeter curve, the comparator's residual offset,
+while the next level of the fine grid was only 1.7 mV away. Both cuts were
+dropped. With the slewing force source, the 500 ns step and two refined levels
+a corner, read_error_pct was 0.0913 % against 0.0833 % before, in 56,655 time
+points against 67,157 (tt, schematic).
 
 Floating top plates at the tail's turn-on
 -----------------------------------------
