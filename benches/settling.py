@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import macro  # noqa: E402
 import snm  # noqa: E402
+from snmtester.ngspice import run_batch  # noqa: E402
 
 COLUMN = snm.COLUMN
 FIRST_STEP = 1e-6
@@ -83,7 +84,7 @@ def deck(vdd, header):
 
 def main():
     folder, vdd, header = macro.conditions()
-    macro.run_ngspice(deck(vdd, header), folder, "settling")
+    run_batch(deck(vdd, header), folder, "settling")
     data = numpy.loadtxt(folder / "settling.txt", ndmin=2)
     if data.shape[1] != 1 + len(NODES) or data.shape[0] < 100:
         raise RuntimeError(f"settling.txt: expected {1 + len(NODES)} columns of a transient, found {data.shape}")

@@ -10,14 +10,30 @@ DC sweeps under HSPICE compatibility
 The snm bench did not finish one DC sweep of the whole macro at ff_hot in 11
 minutes when run by signoff, while the same deck ran a sweep in about 80 s by
 hand. signoff's start-up file selects ngspice's HSPICE compatibility mode
-(``ngbehavior=hsa``). In that mode ngspice used the SPARSE solver and took
-about 160 Newton iterations a DC point on the whole macro (6,922 iterations
-for 41 points at ff_hot), against about 5 without it. With tight tolerances
-both modes give the same bare-cell curve to the last printed digit, so the
-mode changes convergence, not the models. The whole-macro benches start
-ngspice with the project's own start-up file, spice/ngspice/.spiceinit,
-which differs from signoff's only in that mode. nf is 1 on every device, so
-the rule on nf against w that the mode asserts for the kit does not apply.
+(``ngbehavior=hsa``), and in that mode ngspice took about 160 Newton
+iterations a DC point on the whole macro (6,922 iterations for 41 points at
+ff_hot), against about 5 without it. In that mode ngspice solves each point
+of a DC sweep from a cold start, with junction initial values, unless the
+circuit holds an event-driven (XSPICE) instance, in which case each point
+starts from the last. On a diode test deck the sweep took 2,510 iterations in
+the mode, 1,188 without it and 1,014 in the mode with an ``adc_bridge`` from
+ground added. On the whole macro at tt (signoff's start-up lines, one hold
+sweep of the force from 0 to 0.3 V in 5 mV steps, schematic) the sweep took
+11,918 iterations and 395 s without the bridge and 379 iterations with it.
+
+A line added through the ``init`` key of the ``[spice]`` section does change
+the mode: ``unset ngbehavior`` after signoff's lines gave ``(-2)**3`` as +8 in
+place of the mode's -8. The mode is kept all the same, because the kit's
+models need it. Drain currents of nfet_01v8 at the ss and ff corners differ
+between the two modes in some bins: at ss, -40 C, 0.9 V gate and 0.1 V drain
+by 2.6 % for w=6.72 l=0.25 and 3.3 % for w=1.68 l=0.25, and by up to 24 % in
+weak inversion, while tt, sf and fs, the l=0.15 devices, pfet_01v8,
+res_high_po_0p35 and cap_mim_m3_1 agree to 1e-8 (model runs of single devices
+at tight tolerances). The mismatch sections also draw other samples for the
+same seed without the mode. Every ngspice run of the project therefore keeps
+signoff's start-up lines, and every DC deck of the whole macro carries a bridge
+from ground (``WARM_START`` in benches/macro.py) to keep the warm-started
+sweep. The cost stands in signoff/pending.
 
 Default solver on the whole macro
 ---------------------------------
@@ -89,13 +105,23 @@ took about 500 points.
 Faster measure settings
 -----------------------
 
-Cutting the measure bench's voltmeter levels (50 mV coarse steps, 5 mV steps
-within 30 mV of each corner), its settling wait (2 us) and its refined points
-(one a corner), with a 1 us largest time step, gave a left curve that folded
-back in the rotated frame at tt, so no SNM came out. The settings that met
-the row (25 mV coarse steps, 5 mV within 40 mV of each corner, 4 us settling,
-200 ns largest step, two refined points a corner) were restored. That run took
-37 minutes.
+After a 1 ns force edge ngspice restarts from a step of picoseconds, so a
+voltmeter reading with 4 us of settling took about 48 time points. A force
+source that slews over 100 ns and a largest step of 500 ns took about 21, and
+the readings agreed within 1 uV away from the trip point and within 1.8 mV at
+it, where the sense pin is still about 18 mV from its final level after 4 us
+(reading runs at tt, schematic). The settling is counted from the middle of
+the edge.
+
+Two cuts failed at tt with "left curve folds back in the rotated frame". Taking
+the 25 mV coarse readings into the final curve mixed readings that had not
+settled after a 25 mV step near the trip point with the 5 mV ones. With one
+refined level a square corner (curves.txt of that run), the refined level at
+1.300 V lay 2.6 mV under the voltmeter curve, the comparator's residual offset,
+while the next level of the fine grid was only 1.7 mV away. Both cuts were
+dropped. With the slewing force source, the 500 ns step and two refined levels
+a corner, read_error_pct was 0.0913 % against 0.0833 % before, in 56,655 time
+points against 67,157 (tt, schematic).
 
 Floating top plates at the tail's turn-on
 -----------------------------------------
@@ -328,13 +354,18 @@ Memory of the long transients
 -----------------------------
 
 In the CI run the pattern bench at tt was killed by the kernel for want of
-memory, with five pattern runs and the measure bench in flight. A session of
-the shared library grows by about 50 kB a time point (130 MB for 2,500 points
-in a check at tt), so a pattern run of 70,000 points reached 4.3 GB. Each
-pattern now runs in a process of its own, one after the other, which also
-suits the co-simulated logic, since Icarus cannot be loaded twice in one
-process, and signoff runs six runs at once. Where the growth comes from is not
-found yet; ngspice's esave none did not change it.
+memory. A session of the shared library grew by about 50 kB a time point, so a
+pattern run of 70,000 points reached 4.3 GB. Short runs of the tester deck at
+tt, with the comparator deciding every 100 ns, each with one suspect removed,
+gave the same growth without the co-simulated logic (nodes driven by fixed
+sources) and without the external sources (pulse sources), while one ``tran``
+to the end, with no stop or breakpoint, grew by 16 MB over 6,431 points. On a
+200-node RC ladder the cause showed directly: ngspice keeps the deck's
+``.save`` lines as debug entries, like ``stop when``, and the session's
+``delete all`` before each advance removed them before the transient began, so
+ngspice then stored every node of the macro at every point. The session now
+deletes only its own stops, by number from ``status``. The same whole-macro
+run then grew by 1.3 MB over 5,537 points, from 1,571 MB after loading.
 
 Write SNM at ff_hot and fs_hot
 ------------------------------
