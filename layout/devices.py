@@ -157,16 +157,19 @@ def cut_array(canvas, layer, area, size, space, margin_x=0, margin_y=0):
     return cuts
 
 
-def pad(name, x, y, cut, side):
-    """The least square pad of conductor name around one cut at (x, y), its area included."""
+def pad(name, x, y, cut, side, tall=False):
+    """The least square pad of conductor name around one cut at (x, y), its area included. A tall pad is
+    narrow along x, with the longer enclosure along y."""
     rule = CUTS[cut]
-    side_size = rule.size + 2 * max(rule.below if side == "below" else rule.above)
+    enclosure = rule.below if side == "below" else rule.above
+    side_size = rule.size + 2 * max(enclosure)
     side_size = max(side_size, WIDTH[name], math.ceil(math.sqrt(AREA.get(name, 0)) / 10) * 10)
-    half = side_size // 2
-    return box(x - half, y - half, x + side_size - half, y + side_size - half)
+    width = max(rule.size + 2 * min(enclosure), WIDTH[name]) if tall else side_size
+    height = max(side_size, math.ceil(AREA.get(name, 0) / width / 10) * 10) if tall else side_size
+    return box(x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2)
 
 
-def via(canvas, x, y, bottom, top, bottom_pad=True):
+def via(canvas, x, y, bottom, top, bottom_pad=True, tall=False):
     """One cut at each level from conductor bottom up to conductor top, stacked at (x, y), with legal pads.
     Where bottom_pad is unset, the wire below must cover the lowest cut by itself."""
     low, high = CONDUCTORS.index(bottom), CONDUCTORS.index(top)
@@ -179,7 +182,7 @@ def via(canvas, x, y, bottom, top, bottom_pad=True):
         for conductor, side in ((name, "below"), (above, "above")):
             if conductor == bottom and not bottom_pad:
                 continue
-            shape = pad(conductor, x, y, name, side)
+            shape = pad(conductor, x, y, name, side, tall)
             pads[conductor] = pads[conductor] + shape if conductor in pads else shape
     for conductor, shape in pads.items():
         canvas.conductor(conductor, shape)
@@ -332,7 +335,7 @@ class Lanes:
 CROSSING = 550  # a source or drain whose li crosses the gap beside a gate pad
 
 
-def gate_stack(canvas, lanes, y, strips, gates):
+def gate_stack(canvas, lanes, y, strips, gates, length=150):
     """Gates along x crossing an nfet on the left and a pfet on the right, stacked upwards from y.
     strips lists each source or drain from the bottom as (n net, p net): a strip whose two nets are equal
     crosses the gap in li, and one of vss or vdd runs in li to its tap. gates lists the pad column (0 or 1)
@@ -342,8 +345,8 @@ def gate_stack(canvas, lanes, y, strips, gates):
         outer = n in (0, len(strips) - 1)
         regions.append(CROSSING if n_net == p_net else DIFF_END if outer else DIFF_INNER)
     cap = lanes.p_left - lanes.n_right + ENDCAP
-    n_mos = mos(canvas, "n", lanes.n_left, y, lanes.n_width, 150, len(gates), regions, metal=False, right_cap=cap)
-    p_mos = mos(canvas, "p", lanes.p_left, y, lanes.p_width, 150, len(gates), regions, metal=False, left_cap=0)
+    n_mos = mos(canvas, "n", lanes.n_left, y, lanes.n_width, length, len(gates), regions, metal=False, right_cap=cap)
+    p_mos = mos(canvas, "p", lanes.p_left, y, lanes.p_width, length, len(gates), regions, metal=False, left_cap=0)
     centres, pads = {}, []
     for n, (n_net, p_net) in enumerate(strips):
         n_li, p_li = n_mos.strips[n]["li"], p_mos.strips[n]["li"]
@@ -380,3 +383,9 @@ def metal_strip(canvas, li):
     mcons = cut_array(canvas, CUTS["li"].layer, li, 170, 190, 0, 0)
     hull = sum((db.Region(cut) for cut in mcons), db.Region()).bbox()
     return canvas.conductor("met1", hull.enlarged(30, 60) if li.height() > li.width() else hull.enlarged(60, 30))
+
+
+def wire(canvas, name, x0, y0, x1, y1, width):
+    """A straight piece of conductor name from (x0, y0) to (x1, y1), carried width/2 past both ends."""
+    half = width // 2
+    return canvas.conductor(name, box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + width - half, max(y0, y1) + width - half))
