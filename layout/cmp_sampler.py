@@ -86,7 +86,7 @@ def half(canvas, nets):
     for x in bottoms:
         d.via(canvas, x, BOTTOM, "met1", "met2")
     wire(canvas, "met2", min(bottoms), BOTTOM, SHORT_STRIP, BOTTOM, 200)
-    d.via(canvas, SHORT_STRIP, BOTTOM, "met1", "met2", tall=True)
+    d.via(canvas, SHORT_STRIP, BOTTOM, "met1", "met2", shape="tall")
     tab = MIM_Y - 600
     wire(canvas, "met2", INPUT_X, BOTTOM, INPUT_X, tab, 200)
     d.via(canvas, INPUT_X, tab, "met2", "met3")

@@ -157,19 +157,22 @@ def cut_array(canvas, layer, area, size, space, margin_x=0, margin_y=0):
     return cuts
 
 
-def pad(name, x, y, cut, side, tall=False):
-    """The least square pad of conductor name around one cut at (x, y), its area included. A tall pad is
-    narrow along x, with the longer enclosure along y."""
+def pad(name, x, y, cut, side, shape=None):
+    """The least square pad of conductor name around one cut at (x, y), its area included. A "tall" pad
+    is narrow along x, with the longer enclosure along y, and a "wide" one the other way round."""
     rule = CUTS[cut]
     enclosure = rule.below if side == "below" else rule.above
     side_size = rule.size + 2 * max(enclosure)
     side_size = max(side_size, WIDTH[name], math.ceil(math.sqrt(AREA.get(name, 0)) / 10) * 10)
-    width = max(rule.size + 2 * min(enclosure), WIDTH[name]) if tall else side_size
-    height = max(side_size, math.ceil(AREA.get(name, 0) / width / 10) * 10) if tall else side_size
+    if shape is None:
+        return box(x - side_size // 2, y - side_size // 2, x + side_size - side_size // 2, y + side_size - side_size // 2)
+    narrow = max(rule.size + 2 * min(enclosure), WIDTH[name])
+    long = max(rule.size + 2 * max(enclosure), math.ceil(AREA.get(name, 0) / narrow / 10) * 10)
+    width, height = (narrow, long) if shape == "tall" else (long, narrow)
     return box(x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2)
 
 
-def via(canvas, x, y, bottom, top, bottom_pad=True, tall=False):
+def via(canvas, x, y, bottom, top, bottom_pad=True, shape=None):
     """One cut at each level from conductor bottom up to conductor top, stacked at (x, y), with legal pads.
     Where bottom_pad is unset, the wire below must cover the lowest cut by itself."""
     low, high = CONDUCTORS.index(bottom), CONDUCTORS.index(top)
@@ -182,8 +185,8 @@ def via(canvas, x, y, bottom, top, bottom_pad=True, tall=False):
         for conductor, side in ((name, "below"), (above, "above")):
             if conductor == bottom and not bottom_pad:
                 continue
-            shape = pad(conductor, x, y, name, side, tall)
-            pads[conductor] = pads[conductor] + shape if conductor in pads else shape
+            piece = pad(conductor, x, y, name, side, shape)
+            pads[conductor] = pads[conductor] + piece if conductor in pads else piece
     for conductor, shape in pads.items():
         canvas.conductor(conductor, shape)
     return pads
@@ -335,15 +338,17 @@ class Lanes:
 CROSSING = 550  # a source or drain whose li crosses the gap beside a gate pad
 
 
-def gate_stack(canvas, lanes, y, strips, gates, length=150):
+def gate_stack(canvas, lanes, y, strips, gates, length=150, regions=None):
     """Gates along x crossing an nfet on the left and a pfet on the right, stacked upwards from y.
     strips lists each source or drain from the bottom as (n net, p net): a strip whose two nets are equal
     crosses the gap in li, and one of vss or vdd runs in li to its tap. gates lists the pad column (0 or 1)
-    of each gate. Returns ({strip index: y}, [(pad x, pad y)], n Mos, p Mos)."""
-    regions = []
-    for n, (n_net, p_net) in enumerate(strips):
-        outer = n in (0, len(strips) - 1)
-        regions.append(CROSSING if n_net == p_net else DIFF_END if outer else DIFF_INNER)
+    of each gate. regions, where given, is the height of each source or drain.
+    Returns ({strip index: y}, [(pad x, pad y)], n Mos, p Mos)."""
+    if regions is None:
+        regions = []
+        for n, (n_net, p_net) in enumerate(strips):
+            outer = n in (0, len(strips) - 1)
+            regions.append(CROSSING if n_net == p_net else DIFF_END if outer else DIFF_INNER)
     cap = lanes.p_left - lanes.n_right + ENDCAP
     n_mos = mos(canvas, "n", lanes.n_left, y, lanes.n_width, length, len(gates), regions, metal=False, right_cap=cap)
     p_mos = mos(canvas, "p", lanes.p_left, y, lanes.p_width, length, len(gates), regions, metal=False, left_cap=0)
@@ -389,3 +394,112 @@ def wire(canvas, name, x0, y0, x1, y1, width):
     """A straight piece of conductor name from (x0, y0) to (x1, y1), carried width/2 past both ends."""
     half = width // 2
     return canvas.conductor(name, box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + width - half, max(y0, y1) + width - half))
+
+
+POWER = ("vss", "vdd")
+TAPPED = 900  # a source or drain with a via, far enough from the gate pads' met1 on either side
+
+
+@dataclasses.dataclass
+class Stack:
+    """One gate_stack of a Column: strips and gate nets from the bottom, the n and p widths of every
+    finger, and the gate length."""
+
+    strips: list
+    gates: list
+    n_width: int = 420
+    p_width: int = 840
+    length: int = 150
+
+
+class Column:
+    """Stacks of gates one above the other between the substrate tap on the left and the well tap on the
+    right, as gate_stack draws them, with each net that joins two places carried on a met2 track.
+    Tracks are taken from the given x positions, the lowest first, so that no two tracks whose spans
+    overlap share one."""
+
+    def __init__(self, canvas, lanes, tracks, space=400):
+        self.canvas, self.lanes, self.tracks, self.space = canvas, lanes, tracks, space
+        self.pins = {}  # net: [(kind, y, x range or pad x)]
+        self.bottom = self.top = None
+
+    def build(self, stacks, y, ports=()):
+        """Draws the stacks from y up; ports are nets to be tapped even where they have one place.
+        Returns the top of the last stack."""
+        uses = dict.fromkeys(ports, 1)
+        for stack in stacks:
+            for n_net, p_net in stack.strips:
+                for net in {n_net, p_net} - set(POWER):
+                    uses[net] = uses.get(net, 0) + 1
+            for net in stack.gates:
+                uses[net] = uses.get(net, 0) + 1
+        self.bottom = y
+        self.ports = set(ports)
+        n_right = self.lanes.n_left + self.lanes.n_width
+        for stack in stacks:
+            lanes = dataclasses.replace(self.lanes, n_left=n_right - stack.n_width, n_width=stack.n_width,
+                                        p_width=stack.p_width)
+            regions = []
+            for n, (n_net, p_net) in enumerate(stack.strips):
+                outer = n in (0, len(stack.strips) - 1)
+                tapped = any(uses.get(net, 0) > 1 for net in (n_net, p_net))
+                regions.append(TAPPED if tapped else CROSSING if n_net == p_net else DIFF_END if outer else DIFF_INNER)
+            columns = [k % 2 for k in range(len(stack.gates))]
+            centres, pads, n_mos, p_mos = gate_stack(self.canvas, lanes, y, stack.strips, columns, stack.length, regions)
+            for n, (n_net, p_net) in enumerate(stack.strips):
+                n_li, p_li = n_mos.strips[n]["li"], p_mos.strips[n]["li"]
+                if n_net == p_net and n_net not in POWER:
+                    self.pins.setdefault(n_net, []).append(("strip", centres[n], (n_li.left + 85, p_li.right - 85), None))
+                    continue
+                if n_net not in POWER and uses[n_net] > 1:
+                    self.pins.setdefault(n_net, []).append(("strip", centres[n], (n_li.left + 85, lanes.p_left - 280), n_li))
+                if p_net not in POWER and uses[p_net] > 1:
+                    self.pins.setdefault(p_net, []).append(("strip", centres[n], (n_right + 280, p_li.right - 85), p_li))
+            for net, (x, y_gate) in zip(stack.gates, pads):
+                self.pins.setdefault(net, []).append(("gate", y_gate, None, x))
+            y = n_mos.diff.top + self.space
+        self.top = y - self.space
+        return self.top
+
+    def span(self, net, ports):
+        ys = [pin[1] for pin in self.pins[net]]
+        if ports.get(net) in ("bottom", "top"):
+            ys.append(self.bottom if ports[net] == "bottom" else self.top)
+        return min(ys), max(ys)
+
+    def route(self, ports=None, edge=(None, None)):
+        """Every net with two places or more, and every port, on a track of its own span. ports maps a net
+        to the edge that it leaves by (bottom or top), or to None for a port that stays within its span,
+        and edge gives the y of the two edges. Returns {net: track x}."""
+        ports = ports or {}
+        taken, placed = [], {}
+        nets = [net for net in self.pins if len(self.pins[net]) > 1 or net in ports]
+        for net in sorted(nets, key=lambda net: self.span(net, ports)):
+            low, high = self.span(net, ports)
+            if ports.get(net) == "bottom":
+                low = edge[0]
+            elif ports.get(net) == "top":
+                high = edge[1]
+            allowed = [x for x in self.tracks if all(pin[0] == "gate" or pin[2][0] <= x <= pin[2][1] for pin in self.pins[net])]
+            free = [x for x in allowed if all(x != other or high + 500 < other_low or low - 500 > other_high
+                                              for other, other_low, other_high in taken)]
+            if not free:
+                raise ValueError(f"no track for {net} between y = {low} and {high}")
+            x = free[0]
+            taken.append((x, low, high))
+            placed[net] = x
+            self.track(net, x, low, high)
+        return placed
+
+    def track(self, net, x, low, high):
+        canvas = self.canvas
+        wire(canvas, "met2", x, low, x, high, 200)
+        for kind, y, _, where in self.pins[net]:
+            if kind == "gate":
+                if where != x:
+                    wire(canvas, "met1", where, y, x, y, 290)
+                via(canvas, x, y, "met1", "met2", shape="wide")
+            else:
+                if where is not None and not where.left + 85 <= x <= where.right - 85:
+                    canvas.conductor("li", box(min(where.left, x - 85), where.bottom, max(where.right, x + 85), where.top))
+                via(canvas, x, y, "li", "met2", bottom_pad=False, shape="tall")
