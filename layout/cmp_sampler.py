@@ -11,7 +11,7 @@ from devices import box, wire
 MIRROR = db.Trans(db.Trans.M90)
 
 # switch row: devices centred on ROW, from the axis outwards (left edge of each diffusion)
-ROW = 7000
+ROW = 8000
 SHORT = (-365, 4000, 800)  # left edge, width, gap either side of ROW
 SHORT_STRIP = -215
 DEVICES = {  # name: (left edge, width, length, kind, gate net)
@@ -31,8 +31,9 @@ PTAP = (-11035, -10745)
 EDGE = 11400
 
 # gate lines below and above the row, from the row outwards
-BELOW = {"trk": ROW - 5300, "top": ROW - 5900, "sh": ROW - 6500}
-ABOVE = {"trkb": ROW + 5300, "topb": ROW + 5900, "shb": ROW + 6500}
+# one micron apart, so that each can be met by a via stack with a met3 pad from the side
+BELOW = {"trk": ROW - 5300, "top": ROW - 6300, "sh": ROW - 7300}
+ABOVE = {"trkb": ROW + 5300, "topb": ROW + 6300, "shb": ROW + 7300}
 
 # tracks across the row
 VSS, VCM, INPUT, BOTTOM, VDD, PLATE = ROW - 3500, ROW - 2500, ROW - 2500, ROW - 2000, ROW + 2500, ROW
@@ -42,7 +43,7 @@ INPUT_X, PLATE_X = -2400, -7385
 MIM = 6920
 MIM_GAP = 1500
 DUMMY = 2000
-MIM_Y = ROW + 7500
+MIM_Y = ROW + 8000
 TOP_OUT = -4000  # centre of the met4 that takes each top plate up
 HEIGHT = MIM_Y + MIM + 1400
 
@@ -105,7 +106,7 @@ def half(canvas, nets):
     # taps: the well tap between the pfets, the substrate tap at the edge
     d.tap(canvas, "n", box(NTAP[0], ROW - 4000, NTAP[1], ROW + 4000))
     d.via(canvas, sum(NTAP) // 2, VDD, "li", "met3")
-    d.tap(canvas, "p", box(PTAP[0], ROW - 6800, PTAP[1], ROW + 6800))
+    d.tap(canvas, "p", box(PTAP[0], ROW - 7800, PTAP[1], ROW + 7800))
     d.via(canvas, sum(PTAP) // 2, VSS, "li", "met3")
 
     # capacitor and the dummy beside it, the dummy's plates tied to vss

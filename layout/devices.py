@@ -185,7 +185,7 @@ def via(canvas, x, y, bottom, top, bottom_pad=True, shape=None):
         for conductor, side in ((name, "below"), (above, "above")):
             if conductor == bottom and not bottom_pad:
                 continue
-            piece = pad(conductor, x, y, name, side, shape)
+            piece = pad(conductor, x, y, name, side, shape.get(conductor) if isinstance(shape, dict) else shape)
             pads[conductor] = pads[conductor] + piece if conductor in pads else piece
     for conductor, shape in pads.items():
         canvas.conductor(conductor, shape)
@@ -410,6 +410,7 @@ class Stack:
     n_width: int = 420
     p_width: int = 840
     length: int = 150
+    columns: list = None  # pad column of each gate; alternate from column 0 by default
 
 
 class Column:
@@ -424,10 +425,10 @@ class Column:
         self.bottom = self.top = None
 
     def build(self, stacks, y, ports=()):
-        """Draws the stacks from y up; ports are nets to be tapped even where they have one place.
-        Returns the top of the last stack."""
+        """Draws the stacks from y up, a number in the list being extra space; ports are nets to be tapped
+        even where they have one place. Returns the top of the last stack."""
         uses = dict.fromkeys(ports, 1)
-        for stack in stacks:
+        for stack in (stack for stack in stacks if not isinstance(stack, int)):
             for n_net, p_net in stack.strips:
                 for net in {n_net, p_net} - set(POWER):
                     uses[net] = uses.get(net, 0) + 1
@@ -437,6 +438,9 @@ class Column:
         self.ports = set(ports)
         n_right = self.lanes.n_left + self.lanes.n_width
         for stack in stacks:
+            if isinstance(stack, int):
+                y += stack
+                continue
             lanes = dataclasses.replace(self.lanes, n_left=n_right - stack.n_width, n_width=stack.n_width,
                                         p_width=stack.p_width)
             regions = []
@@ -444,7 +448,7 @@ class Column:
                 outer = n in (0, len(stack.strips) - 1)
                 tapped = any(uses.get(net, 0) > 1 for net in (n_net, p_net))
                 regions.append(TAPPED if tapped else CROSSING if n_net == p_net else DIFF_END if outer else DIFF_INNER)
-            columns = [k % 2 for k in range(len(stack.gates))]
+            columns = stack.columns or [k % 2 for k in range(len(stack.gates))]
             centres, pads, n_mos, p_mos = gate_stack(self.canvas, lanes, y, stack.strips, columns, stack.length, regions)
             for n, (n_net, p_net) in enumerate(stack.strips):
                 n_li, p_li = n_mos.strips[n]["li"], p_mos.strips[n]["li"]
@@ -452,9 +456,9 @@ class Column:
                     self.pins.setdefault(n_net, []).append(("strip", centres[n], (n_li.left + 85, p_li.right - 85), None))
                     continue
                 if n_net not in POWER and uses[n_net] > 1:
-                    self.pins.setdefault(n_net, []).append(("strip", centres[n], (n_li.left + 85, lanes.p_left - 280), n_li))
+                    self.pins.setdefault(n_net, []).append(("strip", centres[n], (lanes.ptap[1] + 300, lanes.p_left - 280), n_li))
                 if p_net not in POWER and uses[p_net] > 1:
-                    self.pins.setdefault(p_net, []).append(("strip", centres[n], (n_right + 280, p_li.right - 85), p_li))
+                    self.pins.setdefault(p_net, []).append(("strip", centres[n], (n_right + 280, lanes.ntap[0] - 300), p_li))
             for net, (x, y_gate) in zip(stack.gates, pads):
                 self.pins.setdefault(net, []).append(("gate", y_gate, None, x))
             y = n_mos.diff.top + self.space
@@ -463,25 +467,35 @@ class Column:
 
     def span(self, net, ports):
         ys = [pin[1] for pin in self.pins[net]]
-        if ports.get(net) in ("bottom", "top"):
-            ys.append(self.bottom if ports[net] == "bottom" else self.top)
+        reach = ports.get(net)
+        if reach == "bottom":
+            ys.append(self.bottom)
+        elif reach == "top":
+            ys.append(self.top)
+        elif reach is not None:
+            ys.append(reach)
         return min(ys), max(ys)
 
-    def route(self, ports=None, edge=(None, None)):
+    def route(self, ports=None, edge=(None, None), prefer=None):
         """Every net with two places or more, and every port, on a track of its own span. ports maps a net
-        to the edge that it leaves by (bottom or top), or to None for a port that stays within its span,
-        and edge gives the y of the two edges. Returns {net: track x}."""
-        ports = ports or {}
+        to the edge that it leaves by (bottom or top), to a y that its track must reach, or to None for a
+        port that stays within its span; edge gives the y of the two edges. prefer maps a net to the tracks
+        that it may take. Returns {net: track x}."""
+        ports, prefer = ports or {}, prefer or {}
         taken, placed = [], {}
         nets = [net for net in self.pins if len(self.pins[net]) > 1 or net in ports]
-        for net in sorted(nets, key=lambda net: self.span(net, ports)):
+        def choices(net):
+            return [x for x in prefer.get(net, self.tracks)
+                    if all(pin[0] == "gate" or pin[2][0] <= x <= pin[2][1] for pin in self.pins[net])]
+
+        # nets with the fewest tracks open to them go first
+        for net in sorted(nets, key=lambda net: (len(choices(net)), self.span(net, ports))):
             low, high = self.span(net, ports)
             if ports.get(net) == "bottom":
                 low = edge[0]
             elif ports.get(net) == "top":
                 high = edge[1]
-            allowed = [x for x in self.tracks if all(pin[0] == "gate" or pin[2][0] <= x <= pin[2][1] for pin in self.pins[net])]
-            free = [x for x in allowed if all(x != other or high + 500 < other_low or low - 500 > other_high
+            free = [x for x in choices(net) if all(x != other or high + 500 < other_low or low - 500 > other_high
                                               for other, other_low, other_high in taken)]
             if not free:
                 raise ValueError(f"no track for {net} between y = {low} and {high}")
@@ -493,12 +507,15 @@ class Column:
 
     def track(self, net, x, low, high):
         canvas = self.canvas
-        wire(canvas, "met2", x, low, x, high, 200)
+        # as wide as the vias' pads, so that two vias close together leave no notch between them
+        wire(canvas, "met2", x, low, x, high, 260)
         for kind, y, _, where in self.pins[net]:
             if kind == "gate":
                 if where != x:
                     wire(canvas, "met1", where, y, x, y, 290)
-                via(canvas, x, y, "met1", "met2", shape="wide")
+                # the met1 pad stays short along y, clear of the next gate's stub, and the met2 pad narrow
+                # across the tracks
+                via(canvas, x, y, "met1", "met2", shape={"met1": "wide", "met2": "tall"})
             else:
                 if where is not None and not where.left + 85 <= x <= where.right - 85:
                     canvas.conductor("li", box(min(where.left, x - 85), where.bottom, max(where.right, x + 85), where.top))

@@ -16,7 +16,7 @@ import devices as d  # noqa: E402
 import draw_core  # noqa: E402
 from devices import box  # noqa: E402
 
-LEAVES = ["cmp_bias", "cmp_sr", "cmp_sampler", "cmp_latch", "cmp_phase"]
+LEAVES = ["cmp_bias", "cmp_sr", "cmp_sampler", "cmp_latch", "cmp_phase", "cmp_trim"]
 MIMS = [(6920, 6920), (1000, 1000)]
 CORNERS = """
 [[corner]]
