@@ -1,6 +1,7 @@
 """The comparator alone on a simulated bench, driven decision by decision through libngspice."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -47,16 +48,25 @@ def environment():
     vdd = float(os.environ.get("SIGNOFF_VDD", 1.8))
     temp = float(os.environ.get("SIGNOFF_TEMP", 27))
     if "SIGNOFF_HEADER" in os.environ:
-        header = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        header = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}"]
+        # a configuration that lists the drawn comparator gives its extracted netlist, which already
+        # holds the comparator's own level; one that lists the leaves needs the schematic's
+        if not defines_comparator(netlist.read_text()):
+            header.append(f".include {ROOT / 'spice/comparator.spice'}")
     else:
         kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
         header = [f".lib {kit} {os.environ.get('SIGNOFF_PROCESS', 'tt')}", f".temp {temp}", f".param vdd={vdd}"]
-        header += [f".include {ROOT / 'spice' / cell}.spice" for cell in CELLS]
+        header += [f".include {ROOT / 'spice' / cell}.spice" for cell in CELLS + ("comparator",)]
     return folder, vdd, temp, header
 
 
+def defines_comparator(text):
+    return re.search(r"(?im)^\s*\.subckt\s+comparator\s", text) is not None
+
+
 def deck(header):
-    lines = ["comparator on its bench", *header, f".include {ROOT / 'spice/comparator.spice'}", OPTIONS,
+    lines = ["comparator on its bench", *header, OPTIONS,
              "vvdd vdd 0 dc 0 external",
              "vclk clk_drive 0 dc 0 external", "rclk clk_drive clk 50",
              "vinp inp_drive 0 dc 0 external", "rinp inp_drive inp 20k", "cinp inp 0 0.3p",

@@ -67,8 +67,31 @@ FAR = [
 LINKS = ("t2", "t3", "t5")  # from one column to the other, on met3 above both
 
 
+def taps():
+    """The height at which each output is taken off to its block, with the phase generator and the
+    sampler both standing on y = 0 and the latch on the sampler, as the comparator places them."""
+    import cmp_latch
+    import cmp_sampler
+
+    scratch = db.Layout()
+    scratch.dbu = 0.001
+    latch = cmp_latch.draw(scratch)
+    labels = {}
+    for layer in scratch.layer_indexes():
+        for shape in latch.shapes(layer).each(db.Shapes.STexts):
+            labels[shape.text_string] = shape.text_pos.y
+    heights = cmp_sampler.BELOW | cmp_sampler.ABOVE
+    heights |= {net: cmp_sampler.HEIGHT + labels[net] for net in ("tailon", "eval")}
+    return heights
+
+
+# where each port's track is, filled in by draw: {net: (x, y)}
+PORTS = {}
+
+
 def draw(layout):
     canvas = d.Canvas(layout, "cmp_phase")
+    heights = taps()
     columns = {}
     for name, stacks, x in (("near", NEAR, 0), ("far", FAR, WIDTH)):
         view = canvas.view(db.Trans(x, 0))
@@ -80,7 +103,8 @@ def draw(layout):
     height = max(column.top for column, _, _ in columns.values()) + 900 + 800 * len(LINKS)
     tracks = {}
     for name, (column, x, ports) in columns.items():
-        placed = column.route({net: "top" if net in LINKS + ("clk",) else None for net in ports}, (0, height - 800 * len(LINKS) - 300))
+        reach = {net: "top" if net in LINKS + ("clk",) else heights[net] for net in ports}
+        placed = column.route(reach, (0, height - 800 * len(LINKS) - 300))
         tracks[name] = {net: track + x for net, track in placed.items()}
 
     # links across, each on its own met3 level
@@ -108,8 +132,10 @@ def draw(layout):
     clk = tracks["far"]["clk"]
     canvas.conductor("met2", box(clk - 100, height - 800 * len(LINKS) - 400, clk + 100, height))
     canvas.label("met2", "clk", clk, height - 150)
+    PORTS.clear()
+    PORTS["clk"] = (clk, height)
     for net in OUTPUTS:
         name = "near" if net in tracks["near"] else "far"
-        column, x, _ = columns[name]
-        canvas.label("met2", net, tracks[name][net], column.pins[net][0][1])
+        canvas.label("met2", net, tracks[name][net], heights[net])
+        PORTS[net] = (tracks[name][net], heights[net])
     return canvas.finish()

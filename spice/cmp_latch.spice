@@ -22,11 +22,4 @@ xrpo outp eval vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 * the tailon edge gives back to the top plates about the charge the pair's channel takes from them
 xcfp vip tailon sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xcfm vim tailon sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-
-* wire loads
-cwp p vss 2f
-cwq q vss 2f
-cwom outm vss 2f
-cwop outp vss 2f
-cwt tail vss 1f
 .ends cmp_latch

@@ -90,13 +90,4 @@ xevp1 evalb topb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 xevp2 evalb t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the nfet pair
 xevin eval evalb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four reset gates, about 8 fF
 xevip eval evalb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
-
-* wire loads
-cwtailon tailon vss 2f
-cwtop top vss 2f
-cwtrk trk vss 2f
-cwtrkb trkb vss 2f
-cwsh sh vss 2f
-cwshb shb vss 2f
-cweval eval vss 3f
 .ends cmp_phase

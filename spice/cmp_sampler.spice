@@ -25,10 +25,4 @@ xtrknp bn trkb inn vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.
 * bottom-plate short
 xshn bp sh bn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shorts the series 15 fF of the floating plates in a few ns at ss_cold
 xshp bp shb bn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ covers a shorted level near vdd
-
-* wire loads
-cwvim vim vss 2f
-cwvip vip vss 2f
-cwbp bp vss 2f
-cwbn bn vss 2f
 .ends cmp_sampler

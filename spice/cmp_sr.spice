@@ -22,9 +22,4 @@ xo1n outb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xo1p outb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet
 xo2n out outb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 20 fF pin load in under 1 ns at ss_cold
 xo2p out outb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ twice the nfet
-
-* wire loads
-cwset set vss 1f
-cwreset reset vss 1f
-cwout out vss 5f
 .ends cmp_sr

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import noise  # noqa: E402
 import trim  # noqa: E402
 import trimsweep  # noqa: E402
-from cmp_drive import code_pins  # noqa: E402
+from cmp_drive import code_pins, environment  # noqa: E402
 from cmp_measure import (  # noqa: E402
     BOLTZMANN,
     SplitCurve,
@@ -276,3 +276,23 @@ def test_missing_noise_spectrum_fails(tmp_path):
     (tmp_path / "noise_levels.txt").write_text("integration_s = 2e-9\nattenuation = 0.8\nsampling_cap_f = 1e-13\n")
     with pytest.raises(FileNotFoundError):
         noise.figures(tmp_path, 27)
+
+
+def bench_header(run_folder, monkeypatch, netlist_text):
+    netlist = run_folder / "netlist.spice"
+    netlist.write_text(netlist_text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(run_folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder))
+    return environment()[3]
+
+
+def test_extracted_comparator_is_not_defined_twice(run_folder, monkeypatch):
+    header = bench_header(run_folder, monkeypatch, "* extracted\n.subckt comparator vdd vss clk\n.ends comparator\n")
+    assert not any(line.endswith("spice/comparator.spice") for line in header)
+
+
+def test_leaf_netlist_gets_the_comparator_level(run_folder, monkeypatch):
+    text = ".subckt cmp_latch vdd vss\n.ends\n.subckt comparator_spare a\n.ends\n"
+    header = bench_header(run_folder, monkeypatch, text)
+    assert sum(line.endswith("spice/comparator.spice") for line in header) == 1
