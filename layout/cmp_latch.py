@@ -14,22 +14,22 @@ MIRROR = db.Trans(db.Trans.M90)
 FEED_Y, FEED_X = 1400, 4000
 VSS_RAIL = (3200, 3680)
 TAIL_Y = 3890
-PAIR_Y, PAIR_GAP = 5120, 400
+PAIR_Y, PAIR_GAP = 5120, 1200
 PAIR_HALF = 2500
 GATE_TRACK = 3000  # vip and vim verticals, and the tail's gate pad
 DRAIN_TRACK = 3600  # p and q
-PLATE_VIA = 6080
+PLATE_VIA = PAIR_Y + 960
 
 # each half's column, from the inner edge outwards
 INNER = 2700
 CROSS_PAD = 2000  # the cross-coupled gates and the reset gates
 OUTER_TRACK = 5000  # outm and outp
-COLUMN = 9400
+COLUMN = PAIR_Y + PAIR_GAP + 3880
 TAILON_DROP = 1900
 NTAP = (5410, 5700)
 EDGE = 5900
 RISER = 420  # outm and outp up to cmp_sr
-CROSSING = (10600, 11300)  # outm's and outp's met3 across the axis
+CROSSING = (COLUMN + 1200, COLUMN + 1900)  # outm's and outp's met3 across the axis
 
 
 def column(canvas, nets, crossing):
@@ -145,15 +145,15 @@ def draw(layout):
         wire(canvas, "met2", side * DRAIN_TRACK, ends[0], side * DRAIN_TRACK, height, 200)
         wire(canvas, "met2", side * RISER, CROSSING[0] if side < 0 else CROSSING[1], side * RISER, height, 200)
 
-    # tailon: the MIMs' bottom plates joined, to the right edge and down onto the tail's gate pad
-    canvas.conductor("met3", box(-FEED_X - 640, FEED_Y - 140, EDGE, FEED_Y + 500))
+    # tailon: the MIMs' bottom plates joined, and down onto the tail's gate pad
+    canvas.conductor("met3", box(-EDGE, FEED_Y - 140, EDGE, FEED_Y + 500))
     # the drop keeps 1.34 um from the MIM, as Magic asks of met3 that is not the plate round it
     wire(canvas, "met3", TAILON_DROP, FEED_Y, TAILON_DROP, tail_gate, 300)
     d.via(canvas, TAILON_DROP, tail_gate, "met1", "met3")
     wire(canvas, "met1", TAILON_DROP, tail_gate, GATE_TRACK, tail_gate, 290)
 
-    # eval on met3 across both halves and out to the right edge
-    wire(canvas, "met3", -CROSS_PAD, eval_y, EDGE, eval_y, 300)
+    # eval and tailon on met3 from edge to edge, so that both halves see the same length of them
+    wire(canvas, "met3", -EDGE, eval_y, EDGE, eval_y, 300)
     for side in (1, -1):
         d.via(canvas, side * CROSS_PAD, eval_y, "met1", "met3")
 

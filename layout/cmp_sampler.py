@@ -140,15 +140,14 @@ def draw(layout):
         d.metal_strip(canvas, upper.strips[k]["li"])
         x = lower.strips[k]["x"]
         canvas.conductor("met1", box(x - 115, ROW - gap - width // 2, x + 115, ROW + gap + width // 2))
-    wire(canvas, "met1", 0, BELOW["sh"], EDGE, BELOW["sh"], 290)
-    wire(canvas, "met1", 0, ABOVE["shb"], EDGE, ABOVE["shb"], 290)
 
     # one well over the pfets of both halves, closed over the short's pfet
     canvas.wells.insert(box(-4000, ROW + 3400, 4000, ROW + 5000))
 
-    # gate lines carried to the right edge, where the phase generator is
+    # gate lines from edge to edge, though they leave by the right one only, so that both halves see
+    # the same length of every line
     for gate, y in (BELOW | ABOVE).items():
-        wire(canvas, "met1", 0, y, EDGE, y, 290)
+        wire(canvas, "met1", -EDGE, y, EDGE, y, 290)
 
     # rails and the vcm line on met3
     for net, y, reach in (("vss", VSS, EDGE), ("vcm", VCM, EDGE - 1000), ("vdd", VDD, EDGE)):
