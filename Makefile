@@ -37,7 +37,7 @@ layout:
 picture:
 	$(LAYOUT_PYTHON) layout/draw_core.py --picture doc/core.png
 
-# the leaves, a MIM pair and eight abutted col_tg tiles, in DRC and LVS of a scratch configuration
+# the six leaves of the comparator, a MIM pair and eight abutted col_tg tiles, in DRC and LVS of a scratch configuration
 layout-check: layout
 	$(LAYOUT_PYTHON) layout/fixtures.py
 	signoff run -j 2 build/fixtures/fixtures.toml --only drc,lvs,pex

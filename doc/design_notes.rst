@@ -277,6 +277,49 @@ fixed in the device code or the cell.
        li, and staggered pads' nitride cuts 0.16 um apart
      - the pad columns moved right by 20 nm, and one nitride cut covers
        every pad of a stack
+   * - met1.2, met2.2
+     - cmp_sampler
+     - the bp and bn vias on the two strips of the short switch were
+       0.11 um apart across the axis
+     - pads narrow along x on those vias
+   * - capm.11 (Magic)
+     - cmp_latch
+     - the met3 from the feedthrough MIMs' plates down to the tail gate ran
+       0.35 um beside a capm; met3 joined to the plate counts as unrelated
+       once it leaves the 0.14 um round the capm
+     - the drop moved to 1.45 um from the capm
+   * - met3.2, met1.2
+     - cmp_latch
+     - outm's and outp's met3 crossings 0.7 um apart with 0.49 um via pads;
+       a crossing via 0.1 um below an output strip left a notch
+     - risers 0.42 um from the axis, crossings set by the strips
+   * - li.3, ct.2
+     - cmp_phase
+     - with 1 um nfet lanes the strips' li came within 0.13 um of the gate
+       pads diagonally; a port's via on a 0.55 um strip sat 0.18 um from the
+       next pad's mcon
+     - pad columns 0.37 um from the lanes, and every tapped strip 0.9 um
+   * - met1.2
+     - cmp_phase
+     - a gate's stub to its track passed 0.125 um under the next gate's via
+       pad
+     - gate vias with met1 pads narrow along y and met2 pads narrow along x
+   * - met2.2
+     - cmp_trim
+     - two gate vias of one net 0.43 um apart on one track left a notch
+     - tracks as wide as the vias' pads
+   * - lvs: devices wired differently
+     - cmp_trim
+     - the line drops took the mirror's sign the wrong way round, so every
+       P line landed on the Q capacitors and the other way round
+     - the sign fixed in the drawing script; LVS then matched
+   * - capm.11 (Magic), met3.2
+     - comparator
+     - the via stacks between the sampler's gate lines and the phase
+       generator stood 0.9 um from a dummy MIM; out's met3 came 0.16 um
+       from the vss trunk
+     - the stacks 1.39 um from the capm, out's met4 step 1.2 um from the
+       trunk
 
 Leaves of a hierarchical cell in LVS
 ------------------------------------
@@ -290,3 +333,43 @@ the parent's ``schematic`` key, with the wire loads left out, matched. The
 comparator's configuration, signoff/sense_amp.toml, lists its leaves' files
 that way, and the wire loads come out of spice/ once the comparator's layout
 carries that wiring.
+
+Tracks in the trim driver rows
+------------------------------
+
+The first draw of cmp_trim stopped with no met2 track free for ap0: the NOR
+outputs sit on the nfet side only, which left them three tracks, and longer
+nets had taken those first. Nets now take their tracks in the order of how
+few are open to them, and a strip on one side may carry its li out across the
+gap to a track there. Every row then routed.
+
+Systematic offset of the drawn comparator
+-----------------------------------------
+
+The first extraction gave an offset at code 0 of -3.45 mV at tt against
++1.11 mV on the schematic (``signoff sim signoff/sense_amp.toml trimsweep
+--corner tt``, extracted and schematic). eval's met3 ran from the left
+half's reset gates to the right edge, so it crossed outp's outer track and
+not outm's, and outp had 0.32 fF more to eval than outm. The sampler's sh and
+shb lines ran over the bn side only (0.26 fF more from shb to bn than to bp),
+and p had 0.6 fF more wiring than q in the latch. eval, tailon and every gate
+line of the sampler now run from edge to edge of their cells, and the pair's
+two diffusions stand 1.2 um apart so that q's strips face open field as p's
+do. The same run then gave -1.17 mV. Which of the three changes moved it
+most was not run apart. The remaining 0.56 fF between p and q is suspected to
+come from the pair's outer strips, which face the tail and open field.
+
+Wrong-way steps of the trim sweep at ss_cold (open)
+---------------------------------------------------
+
+On the extracted comparator the trimsweep bench found three wrong-way steps
+at ss_cold, between codes -113 and -107 (the largest 0.40 mV), and one of
+2 uV at sf_cold (``signoff run -j 2 signoff/sense_amp.toml``). The schematic
+sweep at ss_cold found none. Codes -111 to -106 bisected one at a time on the
+extracted comparator at ss_cold, 13 decisions each, rose monotonically by 0.24
+to 0.34 mV a code and lay up to 0.57 mV from the sweep's readings (a probe
+bench through ``signoff sim`` of a scratch configuration). The array is
+therefore monotonic there, and the sweep's reading of the split against its
+code-0 curve is suspected to be the error at these far codes. trim_step is
+met either way, but snm_probe's trim_monotonic row will see the same readings
+once the extracted comparator is simulated there.

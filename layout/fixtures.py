@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-"""Check cells for the device code, and a scratch configuration that judges them with the drawn leaves:
-a pair of MIM capacitors (the sampler's size and the latch's), and eight col_tg tiles side by side.
-The leaves are held to their schematics less the estimated wire loads, which their layouts replace."""
+"""Check cells for the device code, and a scratch configuration that judges them with the comparator's
+six drawn leaves: a pair of MIM capacitors (the sampler's size and the latch's), and eight col_tg tiles
+side by side."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -96,13 +95,11 @@ def main():
         draw_core.write(cell, folder / "gds" / f"{name}.gds")
         extra = [f".include {root / 'spice/col_tg.spice'}"] if name == "col_tg_row" else []
         (folder / f"{name}.spice").write_text("\n".join([f"* {name}, check cell of layout/fixtures.py", *lines, *extra]) + "\n")
-    for name in LEAVES:
-        text = (root / "spice" / f"{name}.spice").read_text()
-        (folder / f"{name}.spice").write_text(re.sub(r"(?m)^cw\S* .*\n", "", text))
     cells = ", ".join(f'"{name}"' for name in LEAVES + ["mim_pair", "col_tg_row"])
-    entries = "".join(f'\n[[cell]]\nname = "{name}"\nlayout = "build/fixtures/gds/{name}.gds"\n' for name in ("mim_pair", "col_tg_row"))
+    entries = "".join(f'\n[[cell]]\nname = "{name}"\nlayout = "build/fixtures/gds/{name}.gds"\n'
+                      f'schematic = "build/fixtures/{name}.spice"\n' for name in ("mim_pair", "col_tg_row"))
     (folder / "fixtures.toml").write_text(f'kind = "analog"\nkit = "sky130"\n{CORNERS}\n[library]\ncells = [{cells}]\n'
-                                          f'layout = "build/gds/{{cell}}.gds"\nschematic = "build/fixtures/{{cell}}.spice"\n{entries}')
+                                          f'layout = "build/gds/{{cell}}.gds"\nschematic = "spice/{{cell}}.spice"\n{entries}')
     print(f"wrote {folder}/fixtures.toml")
 
 

@@ -76,8 +76,12 @@ Rows that are not met or not built stand in signoff/pending with their reason.
 col_tg is drawn (doc/layout.rst). `signoff run signoff/col_tg.toml` holds
 raw_drop on the whole macro with col_tg extracted and the other blocks as
 schematics, and ended in SIGNOFF PASS in 7 minutes (two runs at once): worst
-0.234 % at fs_hot, at 125 C, extracted. signoff/sense_amp.toml judges the
-comparator, which is not drawn yet, and stands in signoff/pending.
+0.234 % at fs_hot, at 125 C, extracted. The comparator is drawn too, and
+`signoff run -j 2 signoff/sense_amp.toml` ended in SIGNOFF PASS in 26 minutes:
+trim_step at most 1.04 mV (ff_hot) on the extracted comparator, 0.78 mV at tt.
+Its trimsweep and trim figures on the extracted netlist are in doc/layout.rst.
+The whole-macro benches of snm_probe.toml still simulate both cells'
+schematics.
 
 The bare cell's SNM at typical (the snm bench) is 705 mV hold, 417 mV read
 and 667 mV write.
