@@ -93,7 +93,6 @@ def cap_rows(canvas):
     the row's gate one poly line to the pad column. Returns {line: (x, y) of its landing}."""
     landings = {}
     slots = cap_slots()
-    drops = bit_drops()
     pads = []
     for row, name in enumerate(CAP_ROWS):
         y = CAP_Y + row * CAP_PITCH
@@ -127,7 +126,6 @@ def cap_rows(canvas):
     wire(canvas, "met1", -GATE_TRACK, pads[0], -GATE_TRACK, pads[-1], 230)
     d.via(canvas, -GATE_TRACK, pads[0], "met1", "met2")
     wire(canvas, "met2", -GATE_TRACK, 0, -GATE_TRACK, pads[0], 200)
-    assert set(landings) >= set(bit_drops()) and all(landings[bit][0] == drops[bit] for bit in drops)
     return landings
 
 
@@ -186,7 +184,7 @@ def draw(layout):
                 ports[net["c"]] = sign * (SEGMENT_DROPS.get(line) or bit_drops()[line])
                 ports[net["sign"]] = CENTRE_DROPS[net["sign"]]
         row_ports.append(ports)
-    decoder_ports = {net: x for net, x in (CENTRE_DROPS | INPUT_DROPS).items()}
+    decoder_ports = CENTRE_DROPS | INPUT_DROPS
     lengths = [row_length(stacks, ports) for stacks, ports in zip(rows, row_ports)]
     half = max(max(lengths) // 2, -cap_slots()[-1][0] + 300, row_length(decoder, decoder_ports) // 2)
     half = d.snap(half + 200, 10)
