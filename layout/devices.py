@@ -157,16 +157,22 @@ def cut_array(canvas, layer, area, size, space, margin_x=0, margin_y=0):
     return cuts
 
 
-def pad(name, x, y, cut, side):
-    """The least square pad of conductor name around one cut at (x, y), its area included."""
+def pad(name, x, y, cut, side, shape=None):
+    """The least square pad of conductor name around one cut at (x, y), its area included. A "tall" pad
+    is narrow along x, with the longer enclosure along y, and a "wide" one the other way round."""
     rule = CUTS[cut]
-    side_size = rule.size + 2 * max(rule.below if side == "below" else rule.above)
+    enclosure = rule.below if side == "below" else rule.above
+    side_size = rule.size + 2 * max(enclosure)
     side_size = max(side_size, WIDTH[name], math.ceil(math.sqrt(AREA.get(name, 0)) / 10) * 10)
-    half = side_size // 2
-    return box(x - half, y - half, x + side_size - half, y + side_size - half)
+    if shape is None:
+        return box(x - side_size // 2, y - side_size // 2, x + side_size - side_size // 2, y + side_size - side_size // 2)
+    narrow = max(rule.size + 2 * min(enclosure), WIDTH[name])
+    long = max(rule.size + 2 * max(enclosure), math.ceil(AREA.get(name, 0) / narrow / 10) * 10)
+    width, height = (narrow, long) if shape == "tall" else (long, narrow)
+    return box(x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2)
 
 
-def via(canvas, x, y, bottom, top, bottom_pad=True):
+def via(canvas, x, y, bottom, top, bottom_pad=True, shape=None):
     """One cut at each level from conductor bottom up to conductor top, stacked at (x, y), with legal pads.
     Where bottom_pad is unset, the wire below must cover the lowest cut by itself."""
     low, high = CONDUCTORS.index(bottom), CONDUCTORS.index(top)
@@ -179,8 +185,8 @@ def via(canvas, x, y, bottom, top, bottom_pad=True):
         for conductor, side in ((name, "below"), (above, "above")):
             if conductor == bottom and not bottom_pad:
                 continue
-            shape = pad(conductor, x, y, name, side)
-            pads[conductor] = pads[conductor] + shape if conductor in pads else shape
+            piece = pad(conductor, x, y, name, side, shape.get(conductor) if isinstance(shape, dict) else shape)
+            pads[conductor] = pads[conductor] + piece if conductor in pads else piece
     for conductor, shape in pads.items():
         canvas.conductor(conductor, shape)
     return pads
@@ -332,18 +338,20 @@ class Lanes:
 CROSSING = 550  # a source or drain whose li crosses the gap beside a gate pad
 
 
-def gate_stack(canvas, lanes, y, strips, gates):
+def gate_stack(canvas, lanes, y, strips, gates, length=150, regions=None):
     """Gates along x crossing an nfet on the left and a pfet on the right, stacked upwards from y.
     strips lists each source or drain from the bottom as (n net, p net): a strip whose two nets are equal
     crosses the gap in li, and one of vss or vdd runs in li to its tap. gates lists the pad column (0 or 1)
-    of each gate. Returns ({strip index: y}, [(pad x, pad y)], n Mos, p Mos)."""
-    regions = []
-    for n, (n_net, p_net) in enumerate(strips):
-        outer = n in (0, len(strips) - 1)
-        regions.append(CROSSING if n_net == p_net else DIFF_END if outer else DIFF_INNER)
+    of each gate. regions, where given, is the height of each source or drain.
+    Returns ({strip index: y}, [(pad x, pad y)], n Mos, p Mos)."""
+    if regions is None:
+        regions = []
+        for n, (n_net, p_net) in enumerate(strips):
+            outer = n in (0, len(strips) - 1)
+            regions.append(CROSSING if n_net == p_net else DIFF_END if outer else DIFF_INNER)
     cap = lanes.p_left - lanes.n_right + ENDCAP
-    n_mos = mos(canvas, "n", lanes.n_left, y, lanes.n_width, 150, len(gates), regions, metal=False, right_cap=cap)
-    p_mos = mos(canvas, "p", lanes.p_left, y, lanes.p_width, 150, len(gates), regions, metal=False, left_cap=0)
+    n_mos = mos(canvas, "n", lanes.n_left, y, lanes.n_width, length, len(gates), regions, metal=False, right_cap=cap)
+    p_mos = mos(canvas, "p", lanes.p_left, y, lanes.p_width, length, len(gates), regions, metal=False, left_cap=0)
     centres, pads = {}, []
     for n, (n_net, p_net) in enumerate(strips):
         n_li, p_li = n_mos.strips[n]["li"], p_mos.strips[n]["li"]
@@ -380,3 +388,135 @@ def metal_strip(canvas, li):
     mcons = cut_array(canvas, CUTS["li"].layer, li, 170, 190, 0, 0)
     hull = sum((db.Region(cut) for cut in mcons), db.Region()).bbox()
     return canvas.conductor("met1", hull.enlarged(30, 60) if li.height() > li.width() else hull.enlarged(60, 30))
+
+
+def wire(canvas, name, x0, y0, x1, y1, width):
+    """A straight piece of conductor name from (x0, y0) to (x1, y1), carried width/2 past both ends."""
+    half = width // 2
+    return canvas.conductor(name, box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + width - half, max(y0, y1) + width - half))
+
+
+POWER = ("vss", "vdd")
+TAPPED = 900  # a source or drain with a via, far enough from the gate pads' met1 on either side
+
+
+@dataclasses.dataclass
+class Stack:
+    """One gate_stack of a Column: strips and gate nets from the bottom, the n and p widths of every
+    finger, and the gate length."""
+
+    strips: list
+    gates: list
+    n_width: int = 420
+    p_width: int = 840
+    length: int = 150
+    columns: list = None  # pad column of each gate; alternate from column 0 by default
+
+
+class Column:
+    """Stacks of gates one above the other between the substrate tap on the left and the well tap on the
+    right, as gate_stack draws them, with each net that joins two places carried on a met2 track.
+    Tracks are taken from the given x positions, the lowest first, so that no two tracks whose spans
+    overlap share one."""
+
+    def __init__(self, canvas, lanes, tracks, space=400):
+        self.canvas, self.lanes, self.tracks, self.space = canvas, lanes, tracks, space
+        self.pins = {}  # net: [(kind, y, x range or pad x)]
+        self.bottom = self.top = None
+
+    def build(self, stacks, y, ports=()):
+        """Draws the stacks from y up, a number in the list being extra space; ports are nets to be tapped
+        even where they have one place. Returns the top of the last stack."""
+        uses = dict.fromkeys(ports, 1)
+        for stack in (stack for stack in stacks if not isinstance(stack, int)):
+            for n_net, p_net in stack.strips:
+                for net in {n_net, p_net} - set(POWER):
+                    uses[net] = uses.get(net, 0) + 1
+            for net in stack.gates:
+                uses[net] = uses.get(net, 0) + 1
+        self.bottom = y
+        self.ports = set(ports)
+        n_right = self.lanes.n_left + self.lanes.n_width
+        for stack in stacks:
+            if isinstance(stack, int):
+                y += stack
+                continue
+            lanes = dataclasses.replace(self.lanes, n_left=n_right - stack.n_width, n_width=stack.n_width,
+                                        p_width=stack.p_width)
+            regions = []
+            for n, (n_net, p_net) in enumerate(stack.strips):
+                outer = n in (0, len(stack.strips) - 1)
+                tapped = any(uses.get(net, 0) > 1 for net in (n_net, p_net))
+                regions.append(TAPPED if tapped else CROSSING if n_net == p_net else DIFF_END if outer else DIFF_INNER)
+            columns = stack.columns or [k % 2 for k in range(len(stack.gates))]
+            centres, pads, n_mos, p_mos = gate_stack(self.canvas, lanes, y, stack.strips, columns, stack.length, regions)
+            for n, (n_net, p_net) in enumerate(stack.strips):
+                n_li, p_li = n_mos.strips[n]["li"], p_mos.strips[n]["li"]
+                if n_net == p_net and n_net not in POWER:
+                    self.pins.setdefault(n_net, []).append(("strip", centres[n], (n_li.left + 85, p_li.right - 85), None))
+                    continue
+                if n_net not in POWER and uses[n_net] > 1:
+                    self.pins.setdefault(n_net, []).append(("strip", centres[n], (lanes.ptap[1] + 300, lanes.p_left - 280), n_li))
+                if p_net not in POWER and uses[p_net] > 1:
+                    self.pins.setdefault(p_net, []).append(("strip", centres[n], (n_right + 280, lanes.ntap[0] - 300), p_li))
+            for net, (x, y_gate) in zip(stack.gates, pads):
+                self.pins.setdefault(net, []).append(("gate", y_gate, None, x))
+            y = n_mos.diff.top + self.space
+        self.top = y - self.space
+        return self.top
+
+    def span(self, net, ports):
+        ys = [pin[1] for pin in self.pins[net]]
+        reach = ports.get(net)
+        if reach == "bottom":
+            ys.append(self.bottom)
+        elif reach == "top":
+            ys.append(self.top)
+        elif reach is not None:
+            ys.append(reach)
+        return min(ys), max(ys)
+
+    def route(self, ports=None, edge=(None, None), prefer=None):
+        """Every net with two places or more, and every port, on a track of its own span. ports maps a net
+        to the edge that it leaves by (bottom or top), to a y that its track must reach, or to None for a
+        port that stays within its span; edge gives the y of the two edges. prefer maps a net to the tracks
+        that it may take. Returns {net: track x}."""
+        ports, prefer = ports or {}, prefer or {}
+        taken, placed = [], {}
+        nets = [net for net in self.pins if len(self.pins[net]) > 1 or net in ports]
+        def choices(net):
+            return [x for x in prefer.get(net, self.tracks)
+                    if all(pin[0] == "gate" or pin[2][0] <= x <= pin[2][1] for pin in self.pins[net])]
+
+        # nets with the fewest tracks open to them go first
+        for net in sorted(nets, key=lambda net: (len(choices(net)), self.span(net, ports))):
+            low, high = self.span(net, ports)
+            if ports.get(net) == "bottom":
+                low = edge[0]
+            elif ports.get(net) == "top":
+                high = edge[1]
+            free = [x for x in choices(net) if all(x != other or high + 500 < other_low or low - 500 > other_high
+                                              for other, other_low, other_high in taken)]
+            if not free:
+                raise ValueError(f"no track for {net} between y = {low} and {high}")
+            x = free[0]
+            taken.append((x, low, high))
+            placed[net] = x
+            self.track(net, x, low, high)
+        return placed
+
+    def track(self, net, x, low, high):
+        canvas = self.canvas
+        # as wide as the vias' pads, so that two vias close together leave no notch between them
+        wire(canvas, "met2", x, low, x, high, 260)
+        for kind, y, _, where in self.pins[net]:
+            if kind == "gate":
+                if where != x:
+                    wire(canvas, "met1", where, y, x, y, 290)
+                # the met1 pad stays short along y, clear of the next gate's stub, and the met2 pad narrow
+                # across the tracks
+                via(canvas, x, y, "met1", "met2", shape={"met1": "wide", "met2": "tall"})
+            else:
+                if where is not None and not where.left + 85 <= x <= where.right - 85:
+                    canvas.conductor("li", box(min(where.left, x - 85), where.bottom, max(where.right, x + 85), where.top))
+                via(canvas, x, y, "li", "met2", bottom_pad=False, shape="tall")
