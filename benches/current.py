@@ -30,7 +30,7 @@ def pin_levels(vdd):
 def deck(vdd, header, probe):
     edge = "1n"
     lines = ["current bench", header, ".option klu",
-             f".include {macro.ROOT / 'spice/snm_core.spice'}", f".include {macro.comparator_file()}",
+             f".include {macro.ROOT / 'spice/snm_core.spice'}", *macro.comparator_includes(),
              f".include {probe}",
              f"vvdd vdd_src 0 dc {vdd}", "rvdd vdd_src vdd 0.5", f"vcell cell_src 0 dc {vdd}", "rcell cell_src vdd_cell 0.5",
              f"vforce fsrc 0 dc {vdd / 2}", "rforce fsrc force 50", "cforce force 0 20p",

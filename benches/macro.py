@@ -132,15 +132,19 @@ def probe_file(folder):
     return copy
 
 
-def comparator_file():
-    return os.environ.get("SNM_COMPARATOR") or str(ROOT / "spice/comparator.spice")
+def comparator_includes():
+    """The comparator's own level, unless signoff's netlist holds the drawn and extracted one."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist and "comparator" in defined_subcircuits(Path(netlist).read_text()):
+        return []
+    return [f".include {os.environ.get('SNM_COMPARATOR') or ROOT / 'spice/comparator.spice'}"]
 
 
 def simulated_probe(folder, options="klu", **settings):
     """The whole macro on the tester's interface, in one transient of the shared library."""
     from snmtester.simulated import SimulatedProbe
     probe = SimulatedProbe(folder / "tester", probe=probe_file(folder), **settings)
-    probe.netlists.append(Path(comparator_file()))
+    probe.netlists += [Path(line.split(maxsplit=1)[1]) for line in comparator_includes()]
     probe.header += f"\n.option {options}"
     return probe
 

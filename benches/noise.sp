@@ -3,6 +3,9 @@ comparator input noise from .noise at the integration-phase operating point
 * an estimate: the latch's noise comes from .noise with the latch held at the levels it passes
 * through while it integrates, weighted by the integration window, and the sampler adds kT/C
 .include $ROOT/spice/comparator.spice
+* the held latch and trim array are the schematic leaves, since the drawn comparator is flat
+.include $ROOT/spice/cmp_latch.spice
+.include $ROOT/spice/cmp_trim.spice
 * KLU gives no .noise output in ngspice 45, so this deck runs on the sparse solver
 .options klu=0
 .csparam vsupply={vdd}

@@ -28,7 +28,7 @@ def bare_levels(mode, vdd):
 
 def deck(vdd, header, sweeps):
     lines = ["snm bench", header, ".option klu",
-             f".include {macro.comparator_file()}", f".include {macro.ROOT / 'spice/snm_core.spice'}",
+             *macro.comparator_includes(), f".include {macro.ROOT / 'spice/snm_core.spice'}",
              "vvdd vdd 0 dc {vdd}".format(vdd=vdd), "vvss vss 0 dc 0", f"vcell vdd_cell 0 dc {vdd}",
              "vforce fsrc 0 dc 0", "rforce fsrc force 50",
              "rmeter sense 0 10g", "cmeter sense 0 20p",

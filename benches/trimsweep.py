@@ -13,8 +13,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from cmp_drive import Comparator, environment  # noqa: E402
 from cmp_measure import SplitCurve, sweep_figures  # noqa: E402
 
-# a second decision is taken where the first put the input further than this from the trip point
-NEAR = 0.15e-3
+# a second decision is taken where the first put the input further than this from the trip point;
+# a reading through a curve whose scale is off by up to 3 then misses by under 0.16 mV, below the
+# smallest step of the extracted array (0.24 mV at ss_cold near code -110)
+NEAR = 0.08e-3
 ATTEMPTS = 8
 # distances of the split curve, taken at code 0 either side of its bisected offset
 CURVE = (0.02e-3, 0.05e-3, 0.1e-3, 0.2e-3, 0.4e-3, 0.8e-3, 1.6e-3)
@@ -31,12 +33,12 @@ def split_curve(comparator, offset):
     return SplitCurve(distances, splits)
 
 
-def trip(comparator, code, guess, curve):
-    """Offset at code: a decision at the guess, its split read back through the curve, and where
-    the guess was far, secant steps on those readings, which also correct the curve's scale."""
+def trip(comparator, code, guess, curve, scale=1.0):
+    """Offset at code and the curve's scale there: a decision at the guess, its split read back
+    through the curve with the scale of the code before, and where the guess was far, secant
+    steps on those readings, which also correct the scale."""
     comparator.track(guess, code)
     readings = []
-    scale = 1.0
     for _ in range(ATTEMPTS):
         _, split = comparator.decide(split=True)
         readings.append((comparator.input, curve.distance(split)))
@@ -48,7 +50,7 @@ def trip(comparator, code, guess, curve):
         distance = readings[-1][1] / scale
         estimate = comparator.input - distance
         if abs(distance) < NEAR:
-            return estimate
+            return estimate, scale
         comparator.track(estimate)
     raise RuntimeError(f"code {code}: still {distance * 1e3:.3f} mV from the trip point after {ATTEMPTS} decisions")
 
@@ -58,12 +60,15 @@ def sweep(comparator):
     curve = split_curve(comparator, start)
     offsets = {0: start}
     for sign in (1, -1):
+        # the latch's response moves with the load that the code puts on p or q, so each code
+        # starts from the scale that the code before it ended with
+        scale = 1.0
         for magnitude in range(1, 128):
             code = sign * magnitude
             # the guess steps on by the mean of the last three steps, which varies less than one
             known = [offsets[sign * back] for back in range(max(0, magnitude - 4), magnitude)]
             step = (known[-1] - known[0]) / (len(known) - 1) if len(known) > 1 else 0.0
-            offsets[code] = trip(comparator, code, known[-1] + step, curve)
+            offsets[code], scale = trip(comparator, code, known[-1] + step, curve, scale)
     return offsets
 
 

@@ -53,8 +53,11 @@ Plan review
      - The replica level of R3, and an input pair sized for at most 4 mV sigma
        before trim.
      - The trim bench at the four supply and temperature crossings with fixed
-       seeds. The extra 3-sigma seed set, recorded outside the row, is open,
-       and so is the 4 mV sigma: 8 seeds at tt give about 4.5 mV.
+       seeds. The 3-sigma seed set (the 8 seeds with the kit's mismatch at
+       three times, schematic) needs codes up to 44 of 127 at tt and ss_cold,
+       26 mV inside the weakest range, and is held to 6.5 mV at -40 C and
+       1.62 V (design notes). Open: the 4 mV sigma, since 8 seeds give about
+       4.2 mV on the extracted comparator.
    * - R5
      - With one bottom plate moving from the sensed level to vref, a top plate
        reaches 2.28 V at ff_hot, above the supply.
@@ -75,9 +78,11 @@ Plan review
        sense node through its cell-size sense TG and the column and pad TGs
        from about 0.3 V to 1.53 V in the 28 ns from sense on to the sampling
        edge, with the bottom plate within 2 mV of it (schematic). The misses
-       at ss_cold were in the sampler's top-plate reset (design notes). Open:
-       the force-step settling run at ss_cold through the whole path and the
-       comparator-mode make target at ss_cold are not built yet.
+       at ss_cold were in the sampler's top-plate reset (design notes). The
+       settling bench at ss_cold (schematic): force steps through the cal path
+       settle to 0.5 mV in 1.3 to 5.1 us at 0.3 and 1.6 V, and stay 24 to
+       98 mV off after 100 us at 0.8 V, inside the dead band (design notes).
+       Open: the comparator-mode make target at ss_cold is not built yet.
    * - R7
      - A low-held input leaks up through its off force TG at ff_hot and fs_hot
        after a sweep that ends at vdd.

@@ -118,10 +118,7 @@ cwfb7 fb7 vss 10f
 cwqc7 qc7 vss 10f
 cwqbc7 qbc7 vss 10f
 
-* global buses, sense node and pin wires
-cwgf gf vss 16f
-cwgq gq vss 16f
-cwgqb gqb vss 16f
+* sense node and pin wires; the global buses gf, gq and gqb are drawn in col_tg and extracted
 cwsnode snode vss 10f
 cwsense sense vss 20f
 cwforce force vss 20f

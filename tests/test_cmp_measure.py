@@ -296,3 +296,52 @@ def test_leaf_netlist_gets_the_comparator_level(run_folder, monkeypatch):
     text = ".subckt cmp_latch vdd vss\n.ends\n.subckt comparator_spare a\n.ends\n"
     header = bench_header(run_folder, monkeypatch, text)
     assert sum(line.endswith("spice/comparator.spice") for line in header) == 1
+
+
+class LatchModel:
+    """A comparator whose split grows with the distance from its trip point, with a gain that
+    rises with the trim load, as the drawn latch's does at ss_cold."""
+
+    def __init__(self, unit, gain_per_code, zero=1e-3):
+        self.unit, self.gain_per_code, self.zero = unit, gain_per_code, zero
+        self.input, self.code, self.decisions = 0.0, 0, 0
+
+    def trip_point(self, code):
+        return self.zero + self.unit * code
+
+    def track(self, difference=None, code=None):
+        if difference is not None:
+            self.input = difference
+        if code is not None:
+            self.code = code
+
+    def decide(self, split=False):
+        self.decisions += 1
+        distance = self.input - self.trip_point(self.code)
+        gain = 1 + self.gain_per_code * abs(self.code)
+        return distance > 0, 0.1 * math.asinh(gain * distance / 1e-4)
+
+    def offset(self, low, high, steps):
+        for _ in range(steps):
+            middle = (low + high) / 2
+            if middle > self.trip_point(self.code):
+                high = middle
+            else:
+                low = middle
+        return (low + high) / 2
+
+
+@pytest.mark.parametrize("unit, gain_per_code", [(0.24e-3, 2 / 127), (0.6e-3, 2 / 127), (0.24e-3, -0.6 / 127)])
+def test_sweep_reads_every_code_as_the_latch_gain_moves(unit, gain_per_code):
+    model = LatchModel(unit, gain_per_code)
+    offsets = trimsweep.sweep(model)
+    errors = [abs(offsets[code] - model.trip_point(code)) for code in offsets]
+    assert max(errors) < 0.08e-3
+    assert sweep_figures(offsets)["nonmonotonic_steps"] == 0
+    assert model.decisions < 3 * 255
+
+
+def test_sweep_step_is_the_unit():
+    model = LatchModel(0.5e-3, gain_per_code=0.0)
+    figures = sweep_figures(trimsweep.sweep(model))
+    assert figures["step_max_mv"] == pytest.approx(0.5, abs=0.03)

@@ -1,3 +1,5 @@
+import pytest
+
 from benches import macro
 
 BLOCKS = {"sram6t", "probe_cell", "cal_cell", "probe_row", "cal_row", "row_driver", "col_tg", "col_io", "pad_tg",
@@ -39,3 +41,24 @@ def test_conditions_include_the_others_beside_the_netlist(tmp_path, monkeypatch)
     included = [line.split()[1] for line in text.splitlines()]
     assert included[:2] == [str(header), str(netlist)]
     assert {path.rsplit("/", 1)[1][:-6] for path in included[2:]} == BLOCKS - {"col_tg"}
+
+
+def test_the_drawn_comparator_is_not_included_again(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".SUBCKT comparator vdd vss clk inp inn\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert macro.comparator_includes() == []
+
+
+def test_the_schematic_comparator_comes_with_its_leaves(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cmp_latch a b\n.ends\n.subckt comparator_test a\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.delenv("SNM_COMPARATOR", raising=False)
+    assert macro.comparator_includes() == [f".include {macro.ROOT / 'spice/comparator.spice'}"]
+
+
+def test_a_missing_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
+    with pytest.raises(FileNotFoundError):
+        macro.comparator_includes()
