@@ -3,7 +3,11 @@
 Code 0 is bisected; every other code takes a decision at the offset its neighbours predict and
 reads how far off that was from the latch's regeneration split, through a curve of split against
 distance measured at code 0. Decisions flip where the split changes sign, within the tens of
-microvolts by which a decision near the trip point remembers the one before."""
+microvolts by which a decision near the trip point remembers the one before.
+
+At the largest codes of the drawn latch at ss_cold the split at the trip point moves off zero by
+more than a step, so a reading that does not settle, or a step that falls or differs from the
+steps before it by more than a factor of two, is replaced by a bracket of decisions alone."""
 
 import sys
 from pathlib import Path
@@ -14,10 +18,16 @@ from cmp_drive import Comparator, environment  # noqa: E402
 from cmp_measure import SplitCurve, sweep_figures  # noqa: E402
 
 # a second decision is taken where the first put the input further than this from the trip point;
-# a reading through a curve whose scale is off by up to 3 then misses by under 0.16 mV, below the
-# smallest step of the extracted array (0.24 mV at ss_cold near code -110)
-NEAR = 0.08e-3
-ATTEMPTS = 8
+# the smallest step of the extracted array is 0.24 mV (ss_cold near code -110)
+NEAR = 0.15e-3
+ATTEMPTS = 4
+# the bracket of decisions: walk steps of WALK_STEP from the estimate until the decision flips,
+# at most WALKS of them, then halve down to FINE, a fifth of the smallest step
+WALK_STEP = 0.1e-3
+WALKS = 40
+FINE = 0.05e-3
+# a step off the mean of the steps before it by more than this factor is checked by a bracket
+STEP_FACTOR = 2.0
 # distances of the split curve, taken at code 0 either side of its bisected offset
 CURVE = (0.02e-3, 0.05e-3, 0.1e-3, 0.2e-3, 0.4e-3, 0.8e-3, 1.6e-3)
 
@@ -50,15 +60,54 @@ def trip(comparator, code, guess, curve, scale=1.0):
         distance = readings[-1][1] / scale
         estimate = comparator.input - distance
         if abs(distance) < NEAR:
-            return estimate, scale
+            return estimate, scale, True
         comparator.track(estimate)
-    raise RuntimeError(f"code {code}: still {distance * 1e3:.3f} mV from the trip point after {ATTEMPTS} decisions")
+    return estimate, scale, False
+
+
+def bracket(comparator, code, estimate):
+    """Offset at code by decisions alone: steps from the estimate until the decision flips, then
+    halvings of the last step."""
+    comparator.track(estimate, code)
+    first, _ = comparator.decide()
+    # a decision high says the trip point is below the input
+    direction = -1.0 if first else 1.0
+    here = estimate
+    for _ in range(WALKS):
+        there = here + direction * WALK_STEP
+        comparator.track(there)
+        above, _ = comparator.decide()
+        if above != first:
+            break
+        here = there
+    else:
+        raise RuntimeError(f"code {code}: the decision did not flip within {WALKS * WALK_STEP * 1e3:.1f} mV of {estimate * 1e3:.3f} mV")
+    low, high = sorted((here, there))
+    while high - low > FINE:
+        middle = (low + high) / 2
+        comparator.track(middle)
+        above, _ = comparator.decide()
+        if above:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def odd_step(step, steps):
+    """True where a step falls, or, against the mean of the steps before it, differs by more
+    than STEP_FACTOR either way; with no steps before it, every step is checked."""
+    if step <= 0 or not steps:
+        return True
+    mean = sum(steps) / len(steps)
+    return not mean / STEP_FACTOR <= step <= mean * STEP_FACTOR
 
 
 def sweep(comparator):
     start = comparator.offset(-0.04, 0.04, 13)
     curve = split_curve(comparator, start)
     offsets = {0: start}
+    brackets = []
     for sign in (1, -1):
         # the latch's response moves with the load that the code puts on p or q, so each code
         # starts from the scale that the code before it ended with
@@ -68,14 +117,21 @@ def sweep(comparator):
             # the guess steps on by the mean of the last three steps, which varies less than one
             known = [offsets[sign * back] for back in range(max(0, magnitude - 4), magnitude)]
             step = (known[-1] - known[0]) / (len(known) - 1) if len(known) > 1 else 0.0
-            offsets[code], scale = trip(comparator, code, known[-1] + step, curve, scale)
-    return offsets
+            estimate, new_scale, settled = trip(comparator, code, known[-1] + step, curve, scale)
+            # steps counted upwards in offset, so every step of a good array is positive
+            steps = [sign * (b - a) for a, b in zip(known, known[1:])]
+            if settled and not odd_step(sign * (estimate - known[-1]), steps):
+                offsets[code], scale = estimate, new_scale
+            else:
+                offsets[code] = bracket(comparator, code, estimate)
+                brackets.append(code)
+    return offsets, brackets
 
 
 def main():
     folder, vdd, _, header = environment()
     with Comparator(folder, header, vdd) as comparator:
-        offsets = sweep(comparator)
+        offsets, brackets = sweep(comparator)
         decisions, points = comparator.decisions, comparator.points
     with open(folder / "trimsweep.csv", "w") as table:
         table.write("code,offset_mv\n")
@@ -83,6 +139,7 @@ def main():
             table.write(f"{code},{offsets[code] * 1e3:.5f}\n")
     for name, value in sweep_figures(offsets).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"bracketed_codes = {len(brackets)}")
     print(f"decisions = {decisions}")
     print(f"time_points = {points}")
 

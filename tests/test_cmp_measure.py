@@ -300,10 +300,13 @@ def test_leaf_netlist_gets_the_comparator_level(run_folder, monkeypatch):
 
 class LatchModel:
     """A comparator whose split grows with the distance from its trip point, with a gain that
-    rises with the trim load, as the drawn latch's does at ss_cold."""
+    rises with the trim load, as the drawn latch's does at ss_cold; with bias, the split's zero
+    also moves off the trip point by bias(code) volts, as it does at the drawn latch's largest
+    codes."""
 
-    def __init__(self, unit, gain_per_code, zero=1e-3):
+    def __init__(self, unit, gain_per_code, zero=1e-3, bias=None):
         self.unit, self.gain_per_code, self.zero = unit, gain_per_code, zero
+        self.bias = bias or (lambda code: 0.0)
         self.input, self.code, self.decisions = 0.0, 0, 0
 
     def trip_point(self, code):
@@ -319,7 +322,7 @@ class LatchModel:
         self.decisions += 1
         distance = self.input - self.trip_point(self.code)
         gain = 1 + self.gain_per_code * abs(self.code)
-        return distance > 0, 0.1 * math.asinh(gain * distance / 1e-4)
+        return distance > 0, 0.1 * math.asinh(gain * (distance - self.bias(self.code)) / 1e-4)
 
     def offset(self, low, high, steps):
         for _ in range(steps):
@@ -334,14 +337,61 @@ class LatchModel:
 @pytest.mark.parametrize("unit, gain_per_code", [(0.24e-3, 2 / 127), (0.6e-3, 2 / 127), (0.24e-3, -0.6 / 127)])
 def test_sweep_reads_every_code_as_the_latch_gain_moves(unit, gain_per_code):
     model = LatchModel(unit, gain_per_code)
-    offsets = trimsweep.sweep(model)
+    offsets, _ = trimsweep.sweep(model)
     errors = [abs(offsets[code] - model.trip_point(code)) for code in offsets]
     assert max(errors) < 0.08e-3
     assert sweep_figures(offsets)["nonmonotonic_steps"] == 0
     assert model.decisions < 3 * 255
 
 
+def rough_bias(code):
+    # zero up to code 100, then 0.3 mV either way from code to code, over the 0.24 mV unit
+    return 0.3e-3 * (-1) ** code if abs(code) > 100 else 0.0
+
+
+def test_sweep_brackets_the_codes_whose_split_is_off():
+    model = LatchModel(0.24e-3, 2 / 127, bias=rough_bias)
+    offsets, bracketed = trimsweep.sweep(model)
+    figures = sweep_figures(offsets)
+    assert figures["nonmonotonic_steps"] == 0
+    assert figures["step_max_mv"] == pytest.approx(0.24, abs=0.1)
+    assert any(abs(code) > 100 for code in bracketed)
+    assert model.decisions < 4 * 255
+
+
+def test_sweep_without_brackets_misses_a_rough_split():
+    # the same latch read through its split alone: the check of each step is what catches it
+    model = LatchModel(0.24e-3, 2 / 127, bias=rough_bias)
+    original = trimsweep.odd_step
+    try:
+        trimsweep.odd_step = lambda step, steps: False
+        offsets, bracketed = trimsweep.sweep(model)
+    finally:
+        trimsweep.odd_step = original
+    assert sweep_figures(offsets)["nonmonotonic_steps"] > 0
+
+
+@pytest.mark.parametrize("step, steps, odd", [
+    (0.5e-3, [0.5e-3, 0.5e-3], False),
+    (-0.1e-3, [0.5e-3, 0.5e-3], True),
+    (1.2e-3, [0.5e-3, 0.5e-3], True),
+    (0.2e-3, [0.5e-3, 0.5e-3], True),
+    (0.5e-3, [], True),
+])
+def test_odd_step(step, steps, odd):
+    assert trimsweep.odd_step(step, steps) is odd
+
+
+def test_bracket_fails_where_the_decision_never_flips():
+    class Stuck(LatchModel):
+        def decide(self, split=False):
+            self.decisions += 1
+            return True, 0.0
+    with pytest.raises(RuntimeError, match="did not flip"):
+        trimsweep.bracket(Stuck(0.24e-3, 0.0), 5, 0.0)
+
+
 def test_sweep_step_is_the_unit():
     model = LatchModel(0.5e-3, gain_per_code=0.0)
-    figures = sweep_figures(trimsweep.sweep(model))
-    assert figures["step_max_mv"] == pytest.approx(0.5, abs=0.03)
+    offsets, _ = trimsweep.sweep(model)
+    assert sweep_figures(offsets)["step_max_mv"] == pytest.approx(0.5, abs=0.03)
