@@ -11,7 +11,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # klayout.db comes with the EDA tools' Python, which build/venv does not see
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup rtl layout picture layout-check test bench measure signoff check clean
+.PHONY: all setup rtl layout picture layout-check test bench measure butterfly comparator-mode trimsweep-plot signoff check clean
 
 all: rtl
 
@@ -20,7 +20,7 @@ setup: $(VENV)/bin/python
 
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)
-	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_NO_CACHE_DIR=1 $(VENV)/bin/python -m pip install --quiet numpy pytest
+	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_NO_CACHE_DIR=1 $(VENV)/bin/python -m pip install --quiet numpy pytest matplotlib
 
 # logic model of probe_ctrl for ngspice's d_cosim
 rtl: build/rtl/probe_ctrl.vvp
@@ -53,9 +53,26 @@ bench: rtl
 measure: rtl
 	signoff sim signoff/snm_probe.toml measure --corner tt
 
+# the structure's butterfly curves against the bare cell's at every corner, outside CI
+CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+butterfly: rtl layout
+	for corner in $(CORNERS); do \
+	  signoff sim signoff/snm_probe.toml snm --corner $$corner --out build/butterfly/$$corner || exit 1; done
+	$(PYTHON) plots/butterfly.py build/butterfly doc/butterfly.png
+
+# hold, read and write SNM through the comparator at every corner, outside CI
+comparator-mode: rtl layout
+	for corner in $(CORNERS); do \
+	  signoff sim signoff/snm_probe.toml comparator_mode --corner $$corner --out build/comparator_mode/$$corner; done
+
+# the trim sweep at every corner, from the trimsweep runs that `make signoff` leaves in build/signoff
+trimsweep-plot:
+	$(PYTHON) plots/trimsweep.py build/signoff/sense_amp/spec/trimsweep doc/trimsweep.png
+
 # every configuration at once, eight runs in all, each shown whole when it ends
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(SIGNOFF_CONFIGS))
 JOBS_snm_probe := 6
+JOBS_sense_amp := 2
 signoff: rtl layout
 	@$(MAKE) --no-print-directory -j $(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)
 

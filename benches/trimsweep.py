@@ -5,9 +5,11 @@ reads how far off that was from the latch's regeneration split, through a curve 
 distance measured at code 0. Decisions flip where the split changes sign, within the tens of
 microvolts by which a decision near the trip point remembers the one before.
 
-At the largest codes of the drawn latch at ss_cold the split at the trip point moves off zero by
+At the larger codes of the drawn latch at ss_cold the split at the trip point moves off zero by
 more than a step, so a reading that does not settle, or a step that falls or differs from the
-steps before it by more than a factor of two, is replaced by a bracket of decisions alone."""
+steps before it by more than a factor of two, is replaced by a bracket of decisions alone. The
+bracket starts from the neighbours' prediction, and where the step into it is odd, the codes
+below it are bracketed too."""
 
 import sys
 from pathlib import Path
@@ -19,12 +21,13 @@ from cmp_measure import SplitCurve, sweep_figures  # noqa: E402
 
 # a second decision is taken where the first put the input further than this from the trip point;
 # the smallest step of the extracted array is 0.24 mV (ss_cold near code -110)
-NEAR = 0.15e-3
+NEAR = 0.1e-3
 ATTEMPTS = 4
-# the bracket of decisions: walk steps of WALK_STEP from the estimate until the decision flips,
-# at most WALKS of them, then halve down to FINE, a fifth of the smallest step
+# the bracket of decisions: walk from the neighbours' prediction in steps that start at WALK_STEP
+# and double, at most WALKS of them (25.5 mV in all), until the decision flips, then halve down
+# to FINE, a fifth of the smallest step
 WALK_STEP = 0.1e-3
-WALKS = 40
+WALKS = 8
 FINE = 0.05e-3
 # a step off the mean of the steps before it by more than this factor is checked by a bracket
 STEP_FACTOR = 2.0
@@ -65,23 +68,24 @@ def trip(comparator, code, guess, curve, scale=1.0):
     return estimate, scale, False
 
 
-def bracket(comparator, code, estimate):
-    """Offset at code by decisions alone: steps from the estimate until the decision flips, then
-    halvings of the last step."""
-    comparator.track(estimate, code)
+def bracket(comparator, code, start):
+    """Offset at code by decisions alone: doubling steps from start until the decision flips,
+    then halvings of the last step."""
+    comparator.track(start, code)
     first, _ = comparator.decide()
     # a decision high says the trip point is below the input
     direction = -1.0 if first else 1.0
-    here = estimate
+    here, length = start, WALK_STEP
     for _ in range(WALKS):
-        there = here + direction * WALK_STEP
+        there = here + direction * length
         comparator.track(there)
         above, _ = comparator.decide()
         if above != first:
             break
-        here = there
+        here, length = there, 2 * length
     else:
-        raise RuntimeError(f"code {code}: the decision did not flip within {WALKS * WALK_STEP * 1e3:.1f} mV of {estimate * 1e3:.3f} mV")
+        span = WALK_STEP * (2 ** WALKS - 1)
+        raise RuntimeError(f"code {code}: the decision did not flip within {span * 1e3:.1f} mV of {start * 1e3:.3f} mV")
     low, high = sorted((here, there))
     while high - low > FINE:
         middle = (low + high) / 2
@@ -103,6 +107,14 @@ def odd_step(step, steps):
     return not mean / STEP_FACTOR <= step <= mean * STEP_FACTOR
 
 
+def steps_into(offsets, sign, magnitude):
+    """The step into code sign * magnitude and up to three steps before it, each counted
+    upwards in offset."""
+    codes = [sign * back for back in range(max(0, magnitude - 4), magnitude + 1)]
+    steps = [sign * (offsets[b] - offsets[a]) for a, b in zip(codes, codes[1:])]
+    return steps[-1], steps[:-1]
+
+
 def sweep(comparator):
     start = comparator.offset(-0.04, 0.04, 13)
     curve = split_curve(comparator, start)
@@ -117,14 +129,24 @@ def sweep(comparator):
             # the guess steps on by the mean of the last three steps, which varies less than one
             known = [offsets[sign * back] for back in range(max(0, magnitude - 4), magnitude)]
             step = (known[-1] - known[0]) / (len(known) - 1) if len(known) > 1 else 0.0
-            estimate, new_scale, settled = trip(comparator, code, known[-1] + step, curve, scale)
+            prediction = known[-1] + step
+            estimate, new_scale, settled = trip(comparator, code, prediction, curve, scale)
             # steps counted upwards in offset, so every step of a good array is positive
             steps = [sign * (b - a) for a, b in zip(known, known[1:])]
             if settled and not odd_step(sign * (estimate - known[-1]), steps):
                 offsets[code], scale = estimate, new_scale
             else:
-                offsets[code] = bracket(comparator, code, estimate)
+                # a reading that went astray can land far from the code, so the bracket starts
+                # from the prediction, which is within a step or two of it
+                offsets[code] = bracket(comparator, code, prediction)
                 brackets.append(code)
+                # an odd step into a bracket puts the doubt on the reading below it, so codes
+                # below are bracketed in turn until the steps look like the ones before them
+                below = magnitude - 1
+                while below > 0 and sign * below not in brackets and odd_step(*steps_into(offsets, sign, below + 1)):
+                    offsets[sign * below] = bracket(comparator, sign * below, offsets[sign * below])
+                    brackets.append(sign * below)
+                    below -= 1
     return offsets, brackets
 
 

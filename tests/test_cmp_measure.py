@@ -359,6 +359,45 @@ def test_sweep_brackets_the_codes_whose_split_is_off():
     assert model.decisions < 4 * 255
 
 
+def far_bias(code):
+    # the split's zero 10 mV off the trip point above code 110, so a reading lands far away
+    return 10e-3 if abs(code) > 110 else 0.0
+
+
+def test_sweep_brackets_from_the_prediction_where_a_reading_lands_far():
+    model = LatchModel(0.24e-3, 2 / 127, bias=far_bias)
+    offsets, bracketed = trimsweep.sweep(model)
+    errors = [abs(offsets[code] - model.trip_point(code)) for code in offsets]
+    assert max(errors) < 0.08e-3
+    assert sweep_figures(offsets)["nonmonotonic_steps"] == 0
+    assert all(abs(code) > 110 or abs(code) == 1 for code in bracketed)
+    assert len(bracketed) >= 2 * 17
+
+
+def creeping_bias(code):
+    # the split's zero creeps off by 0.2 mV a code from code 115 to 120, then drops back, so
+    # each step up to 120 looks plausible and the step to 121 runs the wrong way
+    return 0.2e-3 * (abs(code) - 114) if 115 <= abs(code) <= 120 else 0.0
+
+
+def test_sweep_brackets_back_down_from_a_wrong_way_step():
+    model = LatchModel(0.24e-3, 0.0, bias=creeping_bias)
+    offsets, bracketed = trimsweep.sweep(model)
+    errors = [abs(offsets[code] - model.trip_point(code)) for code in offsets]
+    assert max(errors) < 0.08e-3
+    assert sweep_figures(offsets)["nonmonotonic_steps"] == 0
+    assert {120, -120} <= set(bracketed)
+
+
+def test_bracket_walks_far_from_its_start():
+    model = LatchModel(0.24e-3, 0.0)
+    model.code = 20
+    found = trimsweep.bracket(model, 20, model.trip_point(20) - 12e-3)
+    assert found == pytest.approx(model.trip_point(20), abs=0.05e-3)
+    found = trimsweep.bracket(model, -20, model.trip_point(-20) + 12e-3)
+    assert found == pytest.approx(model.trip_point(-20), abs=0.05e-3)
+
+
 def test_sweep_without_brackets_misses_a_rough_split():
     # the same latch read through its split alone: the check of each step is what catches it
     model = LatchModel(0.24e-3, 2 / 127, bias=rough_bias)
