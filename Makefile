@@ -11,7 +11,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # klayout.db comes with the EDA tools' Python, which build/venv does not see
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup rtl layout picture layout-check test bench measure signoff check clean
+.PHONY: all setup rtl layout picture layout-check test bench measure flow signoff check clean
 
 all: rtl
 
@@ -52,6 +52,10 @@ bench: rtl
 # the main job: trim, write, read SNM with the comparator, cal subtraction, at typical
 measure: rtl
 	signoff sim signoff/snm_probe.toml measure --corner tt
+
+# probe_ctrl through the stock OpenROAD flow on sky130hd, work folder build/flow
+flow:
+	$(PYTHON) benches/flow.py
 
 # every configuration at once, eight runs in all, each shown whole when it ends
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(SIGNOFF_CONFIGS))
