@@ -73,7 +73,7 @@ seeds where the row draws them. Error and offset figures are magnitudes.
 | logic_bench (failures) | 0 at most | 0 | no corners | logic_tb |
 | logic_reset (unknowns after reset) | 0 at most | 0 | no corners | logic_tb |
 | model_agreement | 1 point at most | not built | | model |
-| flow_violations, flow_setup_*, flow_hold_* | 0, or 0 ns slack at least | not built | | flow |
+| flow_violations, flow_setup_*, flow_hold_* | 0, or 0 ns slack at least | 0 violations; setup 0.387 ns slow, 4.495 ns fast; hold 0.686 ns slow, 0.226 ns fast (routed, extracted, `signoff sim` of the flow bench) | slow and fast Liberty corners | flow |
 
 Rows that are not met or not built stand in signoff/pending with their reason.
 
@@ -116,9 +116,10 @@ The tests of the measurement code, then `signoff run` on each configuration:
     make setup check
 
 `make setup` puts numpy and pytest in build/venv. ngspice 45 with its shared
-library and the Icarus co-simulation plug-in, Icarus Verilog, Yosys and the
-sky130A kit under PDK_ROOT are expected on the machine; .ci/run checks for
-them. `make bench BENCH=snm CORNER=ss_cold` runs one bench at one corner.
+library and the Icarus co-simulation plug-in, Icarus Verilog, Yosys, OpenROAD
+with its flow scripts under FLOW_HOME and the sky130A kit under PDK_ROOT are
+expected on the machine; .ci/run checks for them. `make flow` takes probe_ctrl
+through the OpenROAD flow alone. `make bench BENCH=snm CORNER=ss_cold` runs one bench at one corner.
 
 ## Files
 
@@ -127,6 +128,7 @@ them. `make bench BENCH=snm CORNER=ss_cold` runs one bench at one corner.
 | spice/ | one block a file: sram6t, probe_cell, cal_cell, probe_row, cal_row, row_driver, col_tg, col_io, pad_tg, the comparator's blocks, snm_core and snm_probe |
 | rtl/ | probe_ctrl and its co-simulation wrapper |
 | tb/ | the self-checking logic bench of probe_ctrl |
+| flow/ | configuration, constraints and corner report of probe_ctrl in the stock OpenROAD flow |
 | benches/ | the benches of signoff/snm_probe.toml |
 | snmtester/ | the tester package |
 | tests/ | tests of the measurement code; tests/cases holds their inputs, tests/faults the planted faults |
