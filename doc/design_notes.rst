@@ -690,3 +690,23 @@ therefore monotonic there, and the sweep's reading of the split against its
 code-0 curve is suspected to be the error at these far codes. trim_step is
 met either way, but snm_probe's trim_monotonic row will see the same readings
 once the extracted comparator is simulated there.
+
+Setup slack of probe_ctrl at the slow corner
+--------------------------------------------
+
+The tester sets the configuration pins half a cfg_clk period before the edge
+that registers them (4 ns at the 8 ns of the pattern bench). With that input
+delay in flow/probe_ctrl.sdc, the stock flow left -0.301 ns of setup slack at
+the slow corner (benches/flow.py in build/flow, routed, extracted). The
+flow's path report after floorplan showed the worst path from op[2] through
+the validity decode of the configuration, its 12-bit comparison with the
+registered configuration, the sequencer's next state and the line decoder
+into lines[20], ten cells deep. Only the comparison (changed) depends on the
+pins on that edge. The line set that a change leaves and the next step with
+the configuration held are now both decoded from registers, changed selects
+one, and the fields are compared while their validity is decoded in
+parallel. A Yosys equivalence check of the new RTL against the old
+(equiv_make, equiv_simple and equiv_induct over five steps) proved all 144
+matched signals equal, every register and line among them, and logic_tb and ctrl_lines at tt passed. The same
+flow then gave 0.137 ns at slow. With 20 % of the period as input delay, the
+old RTL had met setup with 0.387 ns.

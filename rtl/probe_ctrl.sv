@@ -51,19 +51,6 @@ module probe_ctrl (
   localparam int CONFIG_BITS = 12;
   localparam logic [CONFIG_BITS-1:0] CONFIG_IDLE = '0;
 
-  function automatic logic [CONFIG_BITS-1:0] normalize(
-      input logic [2:0] op_in, input logic [3:0] row_in, input logic [2:0] col_in,
-      input logic half_in, input logic din_in);
-    logic valid;
-    logic snm;
-    snm   = op_in >= OP_HOLD_SNM;
-    valid = (op_in != OP_IDLE && row_in < 4'd8) || (snm && row_in == 4'd8);
-    if (valid)
-      normalize = {op_in, row_in, col_in, half_in & snm, din_in & (op_in == OP_WRITE)};
-    else
-      normalize = CONFIG_IDLE;
-  endfunction
-
   function automatic logic has_cut(input logic [CONFIG_BITS-1:0] cfg);
     has_cut = cfg[11:9] >= OP_OPEN;
   endfunction
@@ -134,20 +121,30 @@ module probe_ctrl (
     end
   endfunction
 
+  logic                   incoming_valid;
+  logic [CONFIG_BITS-1:0] incoming_fields;
   logic [CONFIG_BITS-1:0] incoming;
   logic [CONFIG_BITS-1:0] target;
   logic [CONFIG_BITS-1:0] active;
   logic [CONFIG_BITS-1:0] active_next;
   logic [1:0]             phase;
   logic [1:0]             phase_next;
+  logic [CONFIG_BITS-1:0] active_step;
+  logic [1:0]             phase_step;
+  logic [1:0]             phase_break;
   logic                   changed;
   logic                   same_address;
   logic                   target_idle;
   logic                   target_cut;
   logic                   active_cut;
 
-  assign incoming     = normalize(op, row, col, half, din);
-  assign changed      = incoming != target;
+  // rows 0 to 7 take every op, the cal row only the SNM ops; the rest act as idle
+  assign incoming_valid  = (op != OP_IDLE && row < 4'd8) || (op >= OP_HOLD_SNM && row == 4'd8);
+  assign incoming_fields = {op, row, col, half & (op >= OP_HOLD_SNM), din & (op == OP_WRITE)};
+  assign incoming        = incoming_valid ? incoming_fields : CONFIG_IDLE;
+  // the pins settle half a cfg_clk period before the edge, so the fields are
+  // compared while the validity is still being decoded
+  assign changed      = incoming_valid ? incoming_fields != target : target != CONFIG_IDLE;
   // col counts for open and close too, so the loop of a dynamic read stays
   // open from open to close only while row and col are held
   assign same_address = target[8:2] == active[8:2];
@@ -161,38 +158,38 @@ module probe_ctrl (
   // opened row to another) takes four line steps, and starting on that edge
   // keeps it within four edges.
   always_comb begin
-    active_next = active;
-    phase_next  = phase;
-    if (changed) begin
-      if (phase == PHASE_ON)
-        phase_next = active_cut ? PHASE_CUT : PHASE_IDLE;
-    end else begin
-      case (phase)
-        PHASE_IDLE: begin
-          active_next = target;
-          if (target_idle)
-            phase_next = PHASE_IDLE;
-          else if (target_cut)
-            phase_next = PHASE_CUT;
-          else
-            phase_next = PHASE_ON;
+    active_step = active;
+    phase_step  = phase;
+    case (phase)
+      PHASE_IDLE: begin
+        active_step = target;
+        if (target_idle)
+          phase_step = PHASE_IDLE;
+        else if (target_cut)
+          phase_step = PHASE_CUT;
+        else
+          phase_step = PHASE_ON;
+      end
+      PHASE_CUT: begin
+        if (target_cut && same_address) begin
+          active_step = target;
+          phase_step  = PHASE_ON;
+        end else begin
+          phase_step  = PHASE_IDLE;
         end
-        PHASE_CUT: begin
-          if (target_cut && same_address) begin
-            active_next = target;
-            phase_next  = PHASE_ON;
-          end else begin
-            phase_next  = PHASE_IDLE;
-          end
-        end
-        default: begin
-          if (active != target)
-            phase_next = active_cut ? PHASE_CUT : PHASE_IDLE;
-        end
-      endcase
-    end
+      end
+      default: begin
+        if (active != target)
+          phase_step = active_cut ? PHASE_CUT : PHASE_IDLE;
+      end
+    endcase
   end
 
+  assign phase_break = (phase == PHASE_ON) ? (active_cut ? PHASE_CUT : PHASE_IDLE) : phase;
+  assign active_next = changed ? active : active_step;
+  assign phase_next  = changed ? phase_break : phase_step;
+
+  // both line sets are decoded from registers, and the late changed only selects one
   always_ff @(posedge cfg_clk or negedge rst_n) begin
     if (!rst_n) begin
       target <= CONFIG_IDLE;
@@ -203,7 +200,7 @@ module probe_ctrl (
       target <= incoming;
       active <= active_next;
       phase  <= phase_next;
-      lines  <= decode(active_next, phase_next);
+      lines  <= changed ? decode(active, phase_break) : decode(active_step, phase_step);
     end
   end
 
