@@ -187,12 +187,13 @@ sky130hd. ``make flow`` runs it in build/flow, and the flow bench of
 signoff/snm_probe.toml runs the same script (benches/flow.py with
 flow/config.mk and flow/probe_ctrl.sdc) in its run folder. Yosys reads the
 SystemVerilog through read_slang. cfg_clk is constrained at 8 ns, the
-125 MHz of the pattern bench, with 20 % of the period taken outside the block
-on every input and output, 0.1 ns of clock uncertainty and a 5 % derate on
-every delay (0.95 early, 1.05 late). The flow repairs and times two corners of
-sky130_fd_sc_hd, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), with a
-hold margin of 0.1 ns. Slack is taken after detailed routing, on parasitics
-extracted by OpenRCX.
+125 MHz of the pattern bench. The configuration pins arrive half a period
+before the edge, as the tester sets them, and every output is given 20 % of
+the period outside the block. The constraints add 0.1 ns of clock uncertainty
+and a 5 % derate on every delay (0.95 early, 1.05 late). The flow repairs and
+times two corners of sky130_fd_sc_hd, slow (ss, 100 C, 1.60 V) and fast (ff,
+-40 C, 1.95 V), with a hold margin of 0.1 ns. Slack is taken after detailed
+routing, on parasitics extracted by OpenRCX.
 
 .. list-table:: Floorplan and cells
    :header-rows: 1
@@ -200,19 +201,19 @@ extracted by OpenRCX.
    * - item
      - value
    * - die
-     - 116.98 x 116.98 um
+     - 113.51 x 113.51 um
    * - core
-     - 114.54 x 111.52 um (12,774 um2), 40 % utilization by the synthesised cells
+     - 110.86 x 108.80 um (12,062 um2), 40 % utilization by the synthesised cells
    * - flip-flops
      - 108
    * - combinational cells and inverters
-     - 383
+     - 347
    * - timing repair buffers
-     - 179
+     - 140
    * - clock tree buffers and inverters
      - 16
    * - tap cells
-     - 172
+     - 168
 
 .. list-table:: Figures of the routed block
    :header-rows: 1
@@ -225,21 +226,21 @@ extracted by OpenRCX.
      - 0
    * - setup slack, slow
      - 0 ns at least
-     - 0.387 ns
+     - 0.137 ns
    * - hold slack, slow
      - 0 ns at least
-     - 0.686 ns
+     - 1.028 ns
    * - setup slack, fast
      - 0 ns at least
-     - 4.495 ns
+     - 2.740 ns
    * - hold slack, fast
      - 0 ns at least
-     - 0.226 ns
+     - 0.241 ns
 
 The figures are from ``signoff sim signoff/snm_probe.toml flow --out
 build/runs/flow``, on the routed layout with extracted parasitics. That run
-took 3 min 30 s on two cores with a peak of 0.69 GB. The slow setup slack is
-set by the path from the configuration inputs through the sequencer's next
-state and the line decoder into a line flop. The flow's own ``make lvs`` fails
+took 3 min 16 s on two cores with a peak of 0.66 GB. The slow setup slack is
+set by the path from the configuration pins through the comparison with the
+registered configuration into a line flop. The flow's own ``make lvs`` fails
 as installed and is not run, and its GDS is not checked by DRC or LVS outside
 the flow.

@@ -73,7 +73,7 @@ seeds where the row draws them. Error and offset figures are magnitudes.
 | logic_bench (failures) | 0 at most | 0 | no corners | logic_tb |
 | logic_reset (unknowns after reset) | 0 at most | 0 | no corners | logic_tb |
 | model_agreement | 1 point at most | not built | | model |
-| flow_violations, flow_setup_*, flow_hold_* | 0, or 0 ns slack at least | 0 violations; setup 0.387 ns slow, 4.495 ns fast; hold 0.686 ns slow, 0.226 ns fast (routed, extracted, `signoff sim` of the flow bench) | slow and fast Liberty corners | flow |
+| flow_violations, flow_setup_*, flow_hold_* | 0, or 0 ns slack at least | 0 violations; setup 0.137 ns slow, 2.740 ns fast; hold 1.028 ns slow, 0.241 ns fast (routed, extracted, `signoff sim` of the flow bench) | slow and fast Liberty corners | flow |
 
 Rows that are not met or not built stand in signoff/pending with their reason.
 
