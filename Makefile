@@ -11,7 +11,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # klayout.db comes with the EDA tools' Python, which build/venv does not see
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup rtl layout picture layout-check test bench measure butterfly comparator-mode trimsweep-plot signoff check clean
+.PHONY: all setup rtl layout picture layout-check test bench measure butterfly comparator-mode trimsweep-plot flow signoff check clean
 
 all: rtl
 
@@ -68,6 +68,10 @@ comparator-mode: rtl layout
 # the trim sweep at every corner, from the trimsweep runs that `make signoff` leaves in build/signoff
 trimsweep-plot:
 	$(PYTHON) plots/trimsweep.py build/signoff/sense_amp/spec/trimsweep doc/trimsweep.png
+
+# probe_ctrl through the stock OpenROAD flow on sky130hd, work folder build/flow
+flow:
+	$(PYTHON) benches/flow.py
 
 # every configuration at once, eight runs in all, each shown whole when it ends
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(SIGNOFF_CONFIGS))

@@ -178,3 +178,69 @@ about 110 ns. open and close give the same steps one at a time.
      - 4
    * - idle after read
      - 2
+
+Control logic implementation
+----------------------------
+
+probe_ctrl is placed and routed by the stock OpenROAD flow (ORFS) on
+sky130hd. ``make flow`` runs it in build/flow, and the flow bench of
+signoff/snm_probe.toml runs the same script (benches/flow.py with
+flow/config.mk and flow/probe_ctrl.sdc) in its run folder. Yosys reads the
+SystemVerilog through read_slang. cfg_clk is constrained at 8 ns, the
+125 MHz of the pattern bench. The configuration pins arrive half a period
+before the edge, as the tester sets them, and every output is given 20 % of
+the period outside the block. The constraints add 0.1 ns of clock uncertainty
+and a 5 % derate on every delay (0.95 early, 1.05 late). The flow repairs and
+times two corners of sky130_fd_sc_hd, slow (ss, 100 C, 1.60 V) and fast (ff,
+-40 C, 1.95 V), with a hold margin of 0.1 ns. Slack is taken after detailed
+routing, on parasitics extracted by OpenRCX.
+
+.. list-table:: Floorplan and cells
+   :header-rows: 1
+
+   * - item
+     - value
+   * - die
+     - 113.51 x 113.51 um
+   * - core
+     - 110.86 x 108.80 um (12,062 um2), 40 % utilization by the synthesised cells
+   * - flip-flops
+     - 108
+   * - combinational cells and inverters
+     - 347
+   * - timing repair buffers
+     - 140
+   * - clock tree buffers and inverters
+     - 16
+   * - tap cells
+     - 168
+
+.. list-table:: Figures of the routed block
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - value
+   * - routing violations and antenna violations
+     - 0 at most
+     - 0
+   * - setup slack, slow
+     - 0 ns at least
+     - 0.137 ns
+   * - hold slack, slow
+     - 0 ns at least
+     - 1.028 ns
+   * - setup slack, fast
+     - 0 ns at least
+     - 2.740 ns
+   * - hold slack, fast
+     - 0 ns at least
+     - 0.241 ns
+
+The figures are from ``signoff sim signoff/snm_probe.toml flow --out
+build/runs/flow``, on the routed layout with extracted parasitics. That run
+took 3 min 16 s on two cores with a peak of 0.66 GB. The slow setup slack is
+set by the path from the configuration pins through the comparison with the
+registered configuration into a line flop. The flow's own ``make lvs`` fails
+as installed and is not run, and its GDS is not checked by DRC or LVS outside
+the flow.
