@@ -7,6 +7,7 @@ deck. None of them reads a figure of another bench."""
 
 import dataclasses
 import json
+import math
 import os
 import re
 import sys
@@ -148,10 +149,13 @@ def snm_of(mode, left, right):
     return measure(left, right)
 
 
-def square_of(mode, left, right):
+def square_of(mode, left, right, lobe=None):
+    """The square that gives the SNM, and its lobe; with lobe given, that lobe's square."""
     if mode == "write":
-        return butterfly.write_square(left, right)
-    return min(butterfly.squares(left, right).values(), key=lambda square: square.side)
+        return butterfly.write_square(left, right), None
+    squares = butterfly.squares(left, right)
+    lobe = lobe or min(squares, key=lambda name: squares[name].side)
+    return squares[lobe], lobe
 
 
 def curvature(force, output, centre, step):
@@ -167,7 +171,7 @@ def cell_figures(folder, mode):
     force, (q, qb, i_bl, i_blb) = table(folder / f"cell_{mode}.txt", 4)
     left, right = (force, q), (force, qb)
     base = snm_of(mode, left, right)
-    square = square_of(mode, left, right)
+    square, lobe = square_of(mode, left, right)
     # the left curve runs on its input x, the right curve on y in the butterfly's frame
     left_in, left_out = square.left
     right_out, right_in = square.right
@@ -178,7 +182,9 @@ def cell_figures(folder, mode):
         name = f"{mode}_{line}"
         if name in SWEEPS:
             moved_force, (moved_q, moved_qb, _, _) = table(folder / f"cell_{name}.txt", 4)
-            gains[line] = (snm_of(mode, (moved_force, moved_q), (moved_force, moved_qb)) - base) / BITLINE_SHIFT
+            # a bitline moves one lobe alone, so the lobe that gave the SNM is followed, not the smaller one
+            moved, _ = square_of(mode, (moved_force, moved_q), (moved_force, moved_qb), lobe)
+            gains[line] = (math.copysign(moved.side, base) - base) / BITLINE_SHIFT
         else:
             gains[line] = 0.0
     figures = model.Cell(
