@@ -11,7 +11,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # klayout.db comes with the EDA tools' Python, which build/venv does not see
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup rtl layout picture layout-check test bench measure signoff check clean
+.PHONY: all setup rtl layout picture layout-check test bench measure model-records signoff check clean
 
 all: rtl
 
@@ -52,6 +52,16 @@ bench: rtl
 # the main job: trim, write, read SNM with the comparator, cal subtraction, at typical
 measure: rtl
 	signoff sim signoff/snm_probe.toml measure --corner tt
+
+# the error model's records, too long for CI: the model bench at every corner, the trim search
+# over 8 seeds at every corner, then the table and plot in doc/
+RECORDS := build/runs/model_records
+RECORD_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
+model-records: rtl layout
+	PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/python -m pip install --quiet matplotlib
+	signoff sim -j 2 signoff/snm_probe.toml model --corner $(RECORD_CORNERS) --out $(RECORDS)/model
+	signoff sim -j 2 signoff/snm_probe.toml trim --corner $(RECORD_CORNERS) --samples 8 --at temp=27 --at vdd=1.8 --out $(RECORDS)/trim
+	$(VENV)/bin/python doc/model_records.py $(RECORDS) doc
 
 # every configuration at once, eight runs in all, each shown whole when it ends
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(SIGNOFF_CONFIGS))

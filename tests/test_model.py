@@ -141,3 +141,34 @@ def test_bare_cell_figures_of_a_known_butterfly(tmp_path):
     # output minus input error of u on both curves: 0 < |g_p| <= 1 for a square between them
     assert 0 < abs(cell.path_gain) <= 1.05
     assert math.isfinite(cell.curvature) and cell.curvature > 0
+
+
+def test_records_read_each_seed_code_and_fail_on_a_garbled_log(tmp_path):
+    from doc import model_records
+
+    for sample, text in ((1, "trim_code = -3\ndecisions = 40\n"), (2, "trim_code = 5\n")):
+        folder = tmp_path / f"trim/spec/trim/tt_temp_27.0_vdd_1.8_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    assert list(model_records.trim_codes(tmp_path, "tt").values()) == [-3, 5]
+    (folder / "command.log").write_text("trim_code = 5\ntrim_code = 6\n")
+    with pytest.raises(ValueError, match="2 trim codes"):
+        model_records.trim_codes(tmp_path, "tt")
+    with pytest.raises(FileNotFoundError):
+        model_records.trim_codes(tmp_path, "fs_hot")
+    with pytest.raises(FileNotFoundError, match="did not run"):
+        model_records.parameters(tmp_path, "tt")
+
+
+def test_records_predictions_fall_with_decisions():
+    from doc import model_records
+
+    record = {"comparator": COMPARATOR, "reading": {"force_step": 5e-3, "window": 0.01, "steps": 6, "decisions": 0},
+              "refined": {"force_step": 5e-3, "window": 0.01, "steps": 6, "decisions": 1}}
+    record |= {mode: {"cell": CELL, "path": PATH} for mode in model.MODES}
+    rows = model_records.predictions(record)
+    read = rows["read"]
+    assert read[0] == pytest.approx(100 * (77e-6 + 0.88e-3 + 6.25e-4) / 0.4, rel=1e-12)
+    assert all(later < earlier for earlier, later in zip(read[1:], read[2:]))
+    with pytest.raises(ValueError, match="missing"):
+        model_records.predictions(record | {"comparator": {key: 0.1e-3 for key in ("trimmed_offset", "trim_step", "held_drift")}})
