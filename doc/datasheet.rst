@@ -178,3 +178,154 @@ about 110 ns. open and close give the same steps one at a time.
      - 4
    * - idle after read
      - 2
+
+Error model
+-----------
+
+The error model (snmtester/model.py) gives the SNM error of each mode as the
+sum of its terms in volts, divided by the bare cell's SNM S. The terms are
+added as magnitudes, so the model bounds the error that their signs would give.
+
+.. math::
+
+   E = 100\,\% \cdot \frac{e_{path} + e_{bl} + e_F + e_{off} + e_n + e_b}{S}
+
+The cal subtraction gives each path half of the cal drop. It takes out exactly
+any error shared by the input and the output of a curve, which moves the curve
+along the diagonal and leaves the square unchanged. What it leaves is the
+output-minus-input error u, and the SNM moves by the path gain g_p times u.
+Eight unselected cells leak onto the column q bus in either reading, and that
+current crosses both TGs of the cal cell in the cal reading but only the sense
+TG of the probe cell in the cell's. The probe row and the
+cal row swap places between the two readings, which changes the leakage on the
+sense bus, the column force bus and the global force bus, and the probe cell's
+own cut TG leaks into its input. In the cell's reading the other half's mux TG
+sees q against qb, while in the cal reading both its ends sit at the force
+level. The other columns' buses sit at the selected column's levels in both
+readings, so the column TGs' leakage (I_t) gives no term.
+
+.. math::
+
+   u = 11 I_c R_c + 4 I_c R_t + 32 I_c R_{pf} + I_m (R_m + R_t + R_c),
+   \qquad e_{path} = |g_p|\, u
+
+The bitline current of the forced cell flows through what holds the bitline
+(the precharge PMOS of col_io, or its write pull-down for bl in write mode),
+which the bare cell, with ideal bitlines, does not see. Linear interpolation
+between force levels misses a curve of curvature kappa by at most a chord's
+sag. A voltmeter reading has no comparator terms. Where the comparator refines
+the points near the square's corners, the offset that the trim leaves (at most
+half a step), the drift with the code held, the noise averaged over N decisions
+a bisection step and half of the last bisection interval stay on those points,
+because the cal curve is read with the voltmeter.
+
+.. math::
+
+   e_{bl} = |g_{bl}| I_{bl} R_{bl} + |g_{blb}| I_{blb} R_{blb}, \qquad
+   e_F = \frac{\kappa \Delta_F^2}{8}
+
+   e_{off} = \max\left(|V_t|, \frac{\Delta_t}{2}\right) + |\Delta_h|, \qquad
+   e_n = \frac{\sigma_n}{\sqrt{N}}, \qquad
+   e_b = W\, 2^{-(n_b + 1)}
+
+The model bench (benches/model.py) takes every parameter from block runs at the
+run's own corner and netlists: the bare sram6t swept in 1 mV steps (S, the
+gains, kappa and the bitline currents at the square's corners), probe_cell's
+force TG, col_tg, pad_tg and col_io in DC (resistances at the largest of the
+square's corner levels, off leakage with vdd across), the comparator's trim
+search at 27 C and 1.8 V with its offset at the code and the codes either side,
+and the comparator's noise deck. It then takes the snm bench's read sweeps
+through the whole macro and compares the model's read error for the same
+voltmeter reading with the transistors' (model_agreement). The run that made
+the figures below is ``signoff sim signoff/snm_probe.toml model --corner tt
+--out build/runs/model``, with col_tg and the comparator extracted and the other
+blocks schematic. It took 2.5 minutes and 1.9 GB at most, for 13,694 DC points,
+31 decisions and 12,966 time points.
+
+.. list-table:: Parameters at tt (block runs, extracted col_tg and comparator, other blocks schematic)
+   :header-rows: 1
+
+   * - symbol
+     - parameter
+     - hold
+     - read
+     - write
+   * - S
+     - bare cell's SNM (mV)
+     - 705.0
+     - 416.6
+     - 667.3
+   * - g_p
+     - path gain
+     - -0.579
+     - -0.275
+     - -0.603
+   * - kappa
+     - curvature near the corners (1/V)
+     - 140.9
+     - 41.4
+     - 334.9
+   * - g_bl, I_bl
+     - bl gain, bl current at the corner (uA)
+     - 0, 0
+     - 0.026, 117.7
+     - -0.863, 49.2
+   * - g_blb, I_blb
+     - blb gain, blb current at the corner (uA)
+     - 0, 0
+     - 0, 0
+     - -0.0075, 1.62
+   * - R_c
+     - cell-size TG (kOhm)
+     - 38.0
+     - 16.3
+     - 39.0
+   * - R_t
+     - col_tg TG (kOhm)
+     - 2.61
+     - 1.59
+     - 2.79
+   * - R_pf, R_m
+     - pad force TG, half-mux TG (kOhm)
+     - 1.12, 2.61
+     - 0.78, 1.59
+     - 1.20, 2.79
+
+The leakages at tt are 0.016 nA for a cell-size TG (I_c), 0.45 nA for a col_tg
+TG (I_t) and 0.46 nA for the half-mux TG (I_m). The precharge PMOS holds a
+bitline through 81.1 Ohm and the write pull-down through 23.5 Ohm. The
+comparator's trim search found code 1, with a step of 0.70 mV around it
+(Delta_t) and -0.41 mV left at that code (V_t). Delta_h is zero at tt, which
+is the trim condition, and sigma_n is 0.49 mV.
+
+.. list-table:: SNM error at tt (model, and transistors from the same run)
+   :header-rows: 1
+
+   * - mode
+     - model, voltmeter (%)
+     - model, refined with one decision a step (%)
+     - transistors (%)
+   * - hold
+     - 0.065
+     - 0.204
+     - not run by this bench
+   * - read
+     - 0.092
+     - 0.327
+     - 0.019
+   * - write
+     - 0.309
+     - 0.456
+     - not run by this bench
+
+The read figures differ by 0.073 points against the specification's 1 point.
+The refined column uses the measure bench's window of 10 mV and six bisection
+steps. Note that the snm bench samples the bare cell at the same force levels
+as the structure, so its figure holds little of the force-level term, which the
+model counts against the cell's continuous curve. The array's 0.5 Ohm supply
+returns are not a term of the model.
+
+``make model-records`` runs the model bench at every corner and the trim bench
+over 8 seeds at every corner at 27 C and 1.8 V, and writes the model's error of
+each mode against the decisions a bisection step, and each seed's code, to
+doc/model_records.txt and doc/model_records.png with doc/model_records.py.

@@ -114,9 +114,9 @@ def path_term(cell, path):
 
     The cal subtraction gives each path half the cal drop e = F - s_cal. It takes out exactly
     an error shared by input and output (a shift along the diagonal), and leaves on each curve
-    the output-minus-input error u. The sense leakage of the column bus, 8 I_c from the seven
-    probe rows and the cal row, crosses the cal cell's force TG and its sense TG but only the
-    probe cell's sense TG, so u gains 8 I_c R_c. The unselected cal row and the probe row that
+    the output-minus-input error u. Eight unselected cells leak onto the column q bus in either
+    reading, 8 I_c, which crosses the cal cell's sense and force TGs but only the probe cell's
+    sense TG, so u gains 8 I_c R_c. The unselected cal row and the probe row that
     is read swap places between the two readings, which moves at most 2 I_c on the sense bus,
     4 I_c on the column force bus and 32 I_c on the global force bus, and the probe cell's own
     cut TG adds I_c on its input. In the cell's reading the other half's mux TG sees q against

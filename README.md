@@ -72,7 +72,7 @@ seeds where the row draws them. Error and offset figures are magnitudes.
 | function_corners (pattern.bit_errors) | 0 at most | 0 bits | 0 bits at every corner | pattern |
 | logic_bench (failures) | 0 at most | 0 | no corners | logic_tb |
 | logic_reset (unknowns after reset) | 0 at most | 0 | no corners | logic_tb |
-| model_agreement | 1 point at most | not built | | model |
+| model_agreement | 1 point at most | 0.073 points (`signoff sim` at tt: model 0.092 %, transistors 0.019 % on read) | typical only | model |
 | flow_violations, flow_setup_*, flow_hold_* | 0, or 0 ns slack at least | not built | | flow |
 
 Rows that are not met or not built stand in signoff/pending with their reason.
@@ -115,7 +115,8 @@ The tests of the measurement code, then `signoff run` on each configuration:
 
     make setup check
 
-`make setup` puts numpy and pytest in build/venv. ngspice 45 with its shared
+`make setup` puts numpy and pytest in build/venv, and `make model-records`
+adds matplotlib there for the error model's records in doc/. ngspice 45 with its shared
 library and the Icarus co-simulation plug-in, Icarus Verilog, Yosys and the
 sky130A kit under PDK_ROOT are expected on the machine; .ci/run checks for
 them. `make bench BENCH=snm CORNER=ss_cold` runs one bench at one corner.
@@ -130,4 +131,4 @@ them. `make bench BENCH=snm CORNER=ss_cold` runs one bench at one corner.
 | benches/ | the benches of signoff/snm_probe.toml |
 | snmtester/ | the tester package |
 | tests/ | tests of the measurement code; tests/cases holds their inputs, tests/faults the planted faults |
-| doc/ | datasheet, design review, design notes |
+| doc/ | datasheet, design review, design notes, the error model's records and their generator |
