@@ -1,9 +1,5 @@
-"""model bench: the error model's parameters from block runs at the run's corner, its SNM error of
-each mode, and the transistors' read SNM error from the snm bench's sweep, to compare the two.
-
-The blocks are the bare sram6t, the cell-size TG of probe_cell, col_tg, pad_tg and col_io in DC,
-the comparator's trim search and offsets in one transient session, and the comparator's noise
-deck. None of them reads a figure of another bench."""
+"""model bench: the error model at the run's corner, with its parameters from block runs there, against the
+read SNM error of the snm bench's sweep through the whole macro."""
 
 import dataclasses
 import json
@@ -295,7 +291,7 @@ def main():
     if len(leakage) != 5:
         raise RuntimeError("the block deck printed only " + ", ".join(sorted(leakage)))
     level, resistances = table(folder / "blocks/tg_resistance.txt", 4)
-    dc_points += blocks.rows + 1
+    dc_points += blocks.rows
 
     cells = run_batch(cell_deck(vdd, header), folder / "cell", "cell")
     dc_points += cells.rows

@@ -239,7 +239,7 @@ through the whole macro and compares the model's read error for the same
 voltmeter reading with the transistors' (model_agreement). The run that made
 the figures below is ``signoff sim signoff/snm_probe.toml model --corner tt
 --out build/runs/model``, with col_tg and the comparator extracted and the other
-blocks schematic. It took 2.5 minutes and 1.9 GB at most, for 13,694 DC points,
+blocks schematic. It took 2.5 minutes and 1.9 GB at most, for 13,693 DC points,
 31 decisions and 12,966 time points.
 
 .. list-table:: Parameters at tt (block runs, extracted col_tg and comparator, other blocks schematic)
