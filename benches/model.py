@@ -82,7 +82,10 @@ def blocks_deck(vdd, header):
              "xtcoff vdd lc 0 vdd vdd 0 cell_tg", "vlc lc 0 dc 0",
              "xcoloff 0 0 vdd lcf vdd lcq vdd lcqb vdd 0 col_tg",
              "vlcf lcf 0 dc 0", "vlcq lcq 0 dc 0", "vlcqb lcqb 0 dc 0",
-             "xpadoff 0 0 0 0 0 lpf vdd 0 lpm lpsense vdd 0 pad_tg",
+             # the q half mux off, from level to a low and to a high snode
+             "xpadoff 0 0 0 0 0 lpf level 0 lpm lpsense vdd 0 pad_tg",
+             "xpadhigh 0 0 0 0 0 hpf level vdd hpm hpsense vdd 0 pad_tg",
+             "vhpf hpf 0 dc 0", "vhpm hpm vdd dc 0", "vhpsense hpsense vdd dc 0",
              "vlpf lpf 0 dc 0", "vlpm lpm 0 dc 0", "vlpsense lpsense 0 dc 0",
              # col_io: precharge on, and the bl pull-down on with precharge off
              "xpre vdd vdd 0 0 pbl pblb vdd vdd 0 col_io",
@@ -93,17 +96,18 @@ def blocks_deck(vdd, header):
              "op",
              "let cell_leakage = abs(i(vlc))",
              "let column_leakage = (abs(i(vlcf)) + abs(i(vlcq)) + abs(abs(i(vlcf)) - abs(i(vlcq)))) / 2",
-             "let mux_leakage = abs(i(vlpm))",
              "let precharge_drop = (2 * v(vdd) - v(pbl) - v(pblb) + abs(v(pbl) - v(pblb))) / 2",
              f"let precharge_resistance = precharge_drop / {BITLINE_CURRENT}",
              f"let pulldown_resistance = v(dbl) / {BITLINE_CURRENT}",
-             "print cell_leakage column_leakage mux_leakage precharge_resistance pulldown_resistance",
+             "print cell_leakage column_leakage precharge_resistance pulldown_resistance",
              f"dc vlevel 0 {vdd} {TG_STEP}",
              f"let r_cell = (v(tc) - v(level)) / {CELL_TG_CURRENT}",
              f"let r_column = (v(cf) + v(cq) - 2 * v(level) + abs(v(cf) - v(cq))) / (2 * {WIDE_TG_CURRENT})",
              f"let r_pad = (v(pf) - v(level)) / {WIDE_TG_CURRENT}",
              f"let r_mux = (v(pm) - v(level)) / {WIDE_TG_CURRENT}",
-             "wrdata tg_resistance.txt r_cell r_column r_pad r_mux",
+             "let mux_off = abs(i(vlpm))",
+             "let mux_off_high = abs(i(vhpm))",
+             "wrdata tg_resistance.txt r_cell r_column r_pad r_mux mux_off mux_off_high",
              "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -171,6 +175,8 @@ def cell_figures(folder, mode):
     # the left curve runs on its input x, the right curve on y in the butterfly's frame
     left_in, left_out = square.left
     right_out, right_in = square.right
+    # both halves take the same force, so q and qb part only where their bitlines differ
+    split = max(abs(float(numpy.interp(level, force, q - qb))) for level in (left_in, right_in))
 
     shifted = snm_of(mode, (force - PATH_SHIFT / 2, q + PATH_SHIFT / 2), (force - PATH_SHIFT / 2, qb + PATH_SHIFT / 2))
     gains = {}
@@ -192,18 +198,21 @@ def cell_figures(folder, mode):
         bar_gain=gains["blb"],
         bar_current=abs(float(numpy.interp(right_in, force, i_blb))) if mode != "hold" else 0.0,
     )
-    return figures, base, (left_in, left_out, right_in, right_out)
+    return figures, base, (left_in, left_out, right_in, right_out), split
 
 
-def path_figures(levels, resistance, leakage, mode):
-    """TG resistances at the largest of the square's corner levels, and what holds each bitline."""
-    level, (r_cell, r_column, r_pad, r_mux) = resistance
+def path_figures(levels, split, resistance, leakage, mode):
+    """TG resistances at the largest of the square's corner levels, the off mux TG's leakage with
+    the split between q and qb across it from either rail, and what holds each bitline."""
+    level, (r_cell, r_column, r_pad, r_mux, mux_low, mux_high) = resistance
+    # a pfet at the high rail is barely off, so the same split leaks most there
+    mux = max(float(numpy.interp(split, level, mux_low)), float(numpy.interp(level[-1] - split, level, mux_high)))
     at = lambda curve: float(max(numpy.interp(levels, level, curve)))
     holders = {"hold": (0.0, 0.0), "read": (leakage["precharge_resistance"],) * 2,
                "write": (leakage["pulldown_resistance"], leakage["precharge_resistance"])}[mode]
     return model.Path(cell_resistance=at(r_cell), cell_leakage=leakage["cell_leakage"],
                       column_resistance=at(r_column), pad_resistance=at(r_pad),
-                      mux_resistance=at(r_mux), mux_leakage=leakage["mux_leakage"],
+                      mux_resistance=at(r_mux), mux_leakage=mux,
                       bitline_resistance=holders[0], bar_resistance=holders[1])
 
 
@@ -286,11 +295,11 @@ def main():
 
     blocks = run_batch(blocks_deck(vdd, header), folder / "blocks", "blocks")
     leakage = {name: blocks.figures[name] for name in
-               ("cell_leakage", "column_leakage", "mux_leakage", "precharge_resistance", "pulldown_resistance")
+               ("cell_leakage", "column_leakage", "precharge_resistance", "pulldown_resistance")
                if name in blocks.figures}
-    if len(leakage) != 5:
+    if len(leakage) != 4:
         raise RuntimeError("the block deck printed only " + ", ".join(sorted(leakage)))
-    level, resistances = table(folder / "blocks/tg_resistance.txt", 4)
+    level, resistances = table(folder / "blocks/tg_resistance.txt", 6)
     dc_points += blocks.rows
 
     cells = run_batch(cell_deck(vdd, header), folder / "cell", "cell")
@@ -306,7 +315,7 @@ def main():
     comparator = model.Comparator(trimmed_offset=trimmed, trim_step=abs(step), held_drift=drift, noise=sigma)
     print(f"cell_tg_leakage_na = {leakage['cell_leakage'] * 1e9:.4f}")
     print(f"col_tg_leakage_na = {leakage['column_leakage'] * 1e9:.4f}")
-    print(f"mux_tg_leakage_na = {leakage['mux_leakage'] * 1e9:.4f}")
+    print(f"mux_tg_leakage_na = {resistances[4][-1] * 1e9:.4f}")
     print(f"precharge_resistance_ohm = {leakage['precharge_resistance']:.3f}")
     print(f"pulldown_resistance_ohm = {leakage['pulldown_resistance']:.3f}")
     print(f"trim_code = {code}")
@@ -322,8 +331,8 @@ def main():
               "reading": dataclasses.asdict(voltmeter), "refined": dataclasses.asdict(refined),
               "transistor_read_error_pct": measured}
     for mode in model.MODES:
-        figures, signed, corners = cell_figures(folder / "cell", mode)
-        path = path_figures(corners, (level, resistances), leakage, mode)
+        figures, signed, corners, split = cell_figures(folder / "cell", mode)
+        path = path_figures(corners, split, (level, resistances), leakage, mode)
         terms = model.error(figures, path, voltmeter)
         predicted[mode] = terms.total_pct
         with_comparator = model.error(figures, path, refined, comparator)
@@ -338,6 +347,8 @@ def main():
         print(f"{mode}_col_tg_kohm = {path.column_resistance * 1e-3:.4f}")
         print(f"{mode}_pad_tg_kohm = {path.pad_resistance * 1e-3:.4f}")
         print(f"{mode}_mux_tg_kohm = {path.mux_resistance * 1e-3:.4f}")
+        print(f"{mode}_half_split_mv = {split * 1e3:.3f}")
+        print(f"{mode}_mux_tg_leakage_na = {path.mux_leakage * 1e9:.4f}")
         for name in ("path", "bitline", "force_levels"):
             print(f"{mode}_{name}_mv = {getattr(terms, name) * 1e3:.5f}")
         for name in ("offset", "noise", "bisection"):

@@ -200,8 +200,10 @@ TG of the probe cell in the cell's. The probe row and the
 cal row swap places between the two readings, which changes the leakage on the
 sense bus, the column force bus and the global force bus, and the probe cell's
 own cut TG leaks into its input. In the cell's reading the other half's mux TG
-sees q against qb, while in the cal reading both its ends sit at the force
-level. The other columns' buses sit at the selected column's levels in both
+has q and qb at its ends, while in the cal reading both its ends sit at the
+force level. Both halves take the same force, so q and qb part only where
+their bitlines differ (write mode), and I_m is the mux TG's leakage at that
+split. The other columns' buses sit at the selected column's levels in both
 readings, so the column TGs' leakage (I_t) gives no term.
 
 .. math::
@@ -239,7 +241,7 @@ through the whole macro and compares the model's read error for the same
 voltmeter reading with the transistors' (model_agreement). The run that made
 the figures below is ``signoff sim signoff/snm_probe.toml model --corner tt
 --out build/runs/model``, with col_tg and the comparator extracted and the other
-blocks schematic. It took 2.5 minutes and 1.9 GB at most, for 13,693 DC points,
+blocks schematic. It took 2.2 minutes and 1.9 GB at most, for 13,693 DC points,
 31 decisions and 12,966 time points.
 
 .. list-table:: Parameters at tt (block runs, extracted col_tg and comparator, other blocks schematic)
@@ -290,9 +292,14 @@ blocks schematic. It took 2.5 minutes and 1.9 GB at most, for 13,693 DC points,
      - 1.12, 2.61
      - 0.78, 1.59
      - 1.20, 2.79
+   * - I_m
+     - half-mux TG off at the split between q and qb (nA)
+     - 0.0087
+     - 0.0087
+     - 0.33
 
-The leakages at tt are 0.016 nA for a cell-size TG (I_c), 0.45 nA for a col_tg
-TG (I_t) and 0.46 nA for the half-mux TG (I_m). The precharge PMOS holds a
+With vdd across, a cell-size TG leaks 0.016 nA at tt (I_c), a col_tg TG
+0.45 nA (I_t) and the half-mux TG 0.46 nA. The precharge PMOS holds a
 bitline through 81.1 Ohm and the write pull-down through 23.5 Ohm. The
 comparator's trim search found code 1, with a step of 0.70 mV around it
 (Delta_t) and -0.41 mV left at that code (V_t). Delta_h is zero at tt, which
@@ -306,19 +313,19 @@ is the trim condition, and sigma_n is 0.49 mV.
      - model, refined with one decision a step (%)
      - transistors (%)
    * - hold
-     - 0.065
-     - 0.204
+     - 0.063
+     - 0.202
      - not run by this bench
    * - read
-     - 0.092
-     - 0.327
+     - 0.091
+     - 0.326
      - 0.019
    * - write
      - 0.309
      - 0.456
      - not run by this bench
 
-The read figures differ by 0.073 points against the specification's 1 point.
+The read figures differ by 0.072 points against the specification's 1 point.
 The refined column uses the measure bench's window of 10 mV and six bisection
 steps. Note that the snm bench samples the bare cell at the same force levels
 as the structure, so its figure holds little of the force-level term, which the

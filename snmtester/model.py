@@ -79,7 +79,7 @@ class Path(Figures):
     column_resistance: float     # R_t, column TG on
     pad_resistance: float        # R_pf, pad force TG on
     mux_resistance: float        # R_m, half-mux TG on
-    mux_leakage: float           # I_m, half-mux TG off at vdd across
+    mux_leakage: float           # I_m, half-mux TG off, at the split between q and qb
     bitline_resistance: float    # R_bl, what holds bl: precharge PMOS, or the write pull-down
     bar_resistance: float        # R_blb, what holds blb: precharge PMOS
 
@@ -119,8 +119,10 @@ def path_term(cell, path):
     sense TG, so u gains 8 I_c R_c. The unselected cal row and the probe row that
     is read swap places between the two readings, which moves at most 2 I_c on the sense bus,
     4 I_c on the column force bus and 32 I_c on the global force bus, and the probe cell's own
-    cut TG adds I_c on its input. In the cell's reading the other half's mux TG sees q against
-    qb and leaks I_m through mux, column and cell TGs, where the cal cell has none.
+    cut TG adds I_c on its input. In the cell's reading the other half's mux TG has q and qb at
+    its ends and leaks I_m through mux, column and cell TGs, where the cal cell's two halves sit
+    at one level. Both halves take the same force, so I_m is the leakage at the split between
+    q and qb that their bitlines make, and it is zero in hold and read.
     The other columns' buses sit at the selected one's levels in both readings, so their
     column TGs leak nothing into the path.
 

@@ -130,7 +130,8 @@ def test_bare_cell_figures_of_a_known_butterfly(tmp_path):
     output = 0.9 * (1 - numpy.tanh(8 * (force - 0.9)))
     zeros = numpy.zeros_like(force)
     numpy.savetxt(tmp_path / "cell_hold.txt", numpy.column_stack([force, output, output, zeros, zeros]))
-    cell, signed, corners = bench.cell_figures(tmp_path, "hold")
+    cell, signed, corners, split = bench.cell_figures(tmp_path, "hold")
+    assert split == 0
     assert signed == pytest.approx(cell.snm)
     assert 0.3 < cell.snm < 0.9
     assert cell.bitline_current == cell.bar_current == 0

@@ -72,7 +72,7 @@ seeds where the row draws them. Error and offset figures are magnitudes.
 | function_corners (pattern.bit_errors) | 0 at most | 0 bits | 0 bits at every corner | pattern |
 | logic_bench (failures) | 0 at most | 0 | no corners | logic_tb |
 | logic_reset (unknowns after reset) | 0 at most | 0 | no corners | logic_tb |
-| model_agreement | 1 point at most | 0.073 points (`signoff sim` at tt: model 0.092 %, transistors 0.019 % on read) | typical only | model |
+| model_agreement | 1 point at most | 0.072 points (`signoff sim` at tt: model 0.091 %, transistors 0.019 % on read) | typical only | model |
 | flow_violations, flow_setup_*, flow_hold_* | 0, or 0 ns slack at least | not built | | flow |
 
 Rows that are not met or not built stand in signoff/pending with their reason.
