@@ -336,3 +336,13 @@ returns are not a term of the model.
 over 8 seeds at every corner at 27 C and 1.8 V, and writes the model's error of
 each mode against the decisions a bisection step, and each seed's code, to
 doc/model_records.txt and doc/model_records.png with doc/model_records.py.
+
+The committed records come from the two ``signoff sim`` commands of that target,
+run one run at a time into build/runs/model_records (the model bench in 9.5
+minutes, the 40 trim runs in 25 minutes). There the model's read error for the
+voltmeter reading stays within 0.36 points of the transistors' at every corner
+(0.43 % against 0.067 % at sf_cold, the widest). The force-level term is a
+bound, and with the steep hold curves at ss_cold it gives 8.8 mV, which makes
+the model's hold error there 1.31 %. Every seed's trim code moves by at most
+one code from corner to corner at 27 C and 1.8 V, and the codes run from -10
+to 18.

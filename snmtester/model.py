@@ -122,7 +122,7 @@ def path_term(cell, path):
     cut TG adds I_c on its input. In the cell's reading the other half's mux TG has q and qb at
     its ends and leaks I_m through mux, column and cell TGs, where the cal cell's two halves sit
     at one level. Both halves take the same force, so I_m is the leakage at the split between
-    q and qb that their bitlines make, and it is zero in hold and read.
+    q and qb that their bitlines make, and it is close to zero in hold and read.
     The other columns' buses sit at the selected one's levels in both readings, so their
     column TGs leak nothing into the path.
 
