@@ -196,10 +196,10 @@ along the diagonal and leaves the square unchanged. What it leaves is the
 output-minus-input error u, and the SNM moves by the path gain g_p times u.
 Eight unselected cells leak onto the column q bus in either reading, and that
 current crosses both TGs of the cal cell in the cal reading but only the sense
-TG of the probe cell in the cell's. The probe row and the
-cal row swap places between the two readings, which changes the leakage on the
-sense bus, the column force bus and the global force bus, and the probe cell's
-own cut TG leaks into its input. In the cell's reading the other half's mux TG
+TG of the probe cell in the cell's. The probe row and the cal row swap places
+between the two readings, which changes the leakage on the sense bus, the
+column force bus and the global force bus, and the probe cell's own cut TG
+leaks into its input. In the cell's reading the other half's mux TG
 has q and qb at its ends, while in the cal reading both its ends sit at the
 force level. Both halves take the same force, so q and qb part only where
 their bitlines differ (write mode), and I_m is the mux TG's leakage at that
@@ -234,9 +234,10 @@ The model bench (benches/model.py) takes every parameter from block runs at the
 run's own corner and netlists: the bare sram6t swept in 1 mV steps (S, the
 gains, kappa and the bitline currents at the square's corners), probe_cell's
 force TG, col_tg, pad_tg and col_io in DC (resistances at the largest of the
-square's corner levels, off leakage with vdd across), the comparator's trim
+square's corner levels, off leakage with vdd across, and the half mux's at the
+split between q and qb), the comparator's trim
 search at 27 C and 1.8 V with its offset at the code and the codes either side,
-and the comparator's noise deck. It then takes the snm bench's read sweeps
+and the comparator's noise deck. It also takes the snm bench's read sweeps
 through the whole macro and compares the model's read error for the same
 voltmeter reading with the transistors' (model_agreement). The run that made
 the figures below is ``signoff sim signoff/snm_probe.toml model --corner tt
@@ -340,9 +341,9 @@ doc/model_records.txt and doc/model_records.png with doc/model_records.py.
 The committed records come from the two ``signoff sim`` commands of that target,
 run one run at a time into build/runs/model_records (the model bench in 9.5
 minutes, the 40 trim runs in 25 minutes). There the model's read error for the
-voltmeter reading stays within 0.36 points of the transistors' at every corner
+voltmeter reading stays within 0.37 points of the transistors' at every corner
 (0.43 % against 0.067 % at sf_cold, the widest). The force-level term is a
 bound, and with the steep hold curves at ss_cold it gives 8.8 mV, which makes
 the model's hold error there 1.31 %. Every seed's trim code moves by at most
-one code from corner to corner at 27 C and 1.8 V, and the codes run from -10
+two codes from corner to corner at 27 C and 1.8 V, and the codes run from -10
 to 18.
