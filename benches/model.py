@@ -29,7 +29,7 @@ from snmtester.search import OutOfRange, trim_search  # noqa: E402
 CELL_STEP = 0.001
 BITLINE_SHIFT = 0.01
 PATH_SHIFT = 0.002
-# test currents into an on TG or bitline, small against the path's own currents
+# test currents into an on TG or a bitline, for a few mV of drop outside the TG dead band of ss_cold
 CELL_TG_CURRENT = 100e-9
 WIDE_TG_CURRENT = 1e-6
 BITLINE_CURRENT = 10e-6
