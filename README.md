@@ -72,7 +72,7 @@ seeds where the row draws them. Error and offset figures are magnitudes.
 | function_corners (pattern.bit_errors) | 0 at most | 0 bits | 0 bits at every corner | pattern |
 | logic_bench (failures) | 0 at most | 0 | no corners | logic_tb |
 | logic_reset (unknowns after reset) | 0 at most | 0 | no corners | logic_tb |
-| model_agreement | 1 point at most | not built | | model |
+| model_agreement | 1 point at most | 0.072 points (`signoff sim` at tt: model 0.091 %, transistors 0.019 % on read) | typical only | model |
 | flow_violations, flow_setup_*, flow_hold_* | 0, or 0 ns slack at least | 0 violations; setup 0.137 ns slow, 2.740 ns fast; hold 1.028 ns slow, 0.241 ns fast (routed, extracted, `signoff sim` of the flow bench) | slow and fast Liberty corners | flow |
 
 Rows that are not met or not built stand in signoff/pending with their reason.
@@ -115,11 +115,12 @@ The tests of the measurement code, then `signoff run` on each configuration:
 
     make setup check
 
-`make setup` puts numpy and pytest in build/venv. ngspice 45 with its shared
-library and the Icarus co-simulation plug-in, Icarus Verilog, Yosys, OpenROAD
-with its flow scripts under FLOW_HOME and the sky130A kit under PDK_ROOT are
-expected on the machine; .ci/run checks for them. `make flow` takes probe_ctrl
-through the OpenROAD flow alone. `make bench BENCH=snm CORNER=ss_cold` runs one bench at one corner.
+`make setup` puts numpy, pytest and matplotlib (for the plots in doc/) in
+build/venv. ngspice 45 with its shared library and the Icarus co-simulation
+plug-in, Icarus Verilog, Yosys, OpenROAD with its flow scripts under FLOW_HOME
+and the sky130A kit under PDK_ROOT are expected on the machine; .ci/run checks
+for them. `make flow` takes probe_ctrl through the OpenROAD flow alone. `make
+bench BENCH=snm CORNER=ss_cold` runs one bench at one corner.
 
 ## Files
 
@@ -132,4 +133,4 @@ through the OpenROAD flow alone. `make bench BENCH=snm CORNER=ss_cold` runs one 
 | benches/ | the benches of signoff/snm_probe.toml |
 | snmtester/ | the tester package |
 | tests/ | tests of the measurement code; tests/cases holds their inputs, tests/faults the planted faults |
-| doc/ | datasheet, design review, design notes |
+| doc/ | datasheet, design review, design notes, the error model's records and their generator |
