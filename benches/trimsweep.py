@@ -31,6 +31,8 @@ WALKS = 8
 FINE = 0.05e-3
 # a step off the mean of the steps before it by more than this factor is checked by a bracket
 STEP_FACTOR = 2.0
+# after two bracketed codes in a row, the split is read again at every RETRY-th code only
+RETRY = 4
 # distances of the split curve, taken at code 0 either side of its bisected offset
 CURVE = (0.02e-3, 0.05e-3, 0.1e-3, 0.2e-3, 0.4e-3, 0.8e-3, 1.6e-3)
 
@@ -130,6 +132,13 @@ def sweep(comparator):
             known = [offsets[sign * back] for back in range(max(0, magnitude - 4), magnitude)]
             step = (known[-1] - known[0]) / (len(known) - 1) if len(known) > 1 else 0.0
             prediction = known[-1] + step
+            # through a stretch where the split is off, codes go straight to a bracket, and the
+            # reading is tried again every RETRY codes
+            run = next((back for back in range(magnitude) if sign * (magnitude - 1 - back) not in brackets), magnitude)
+            if run >= 2 and run % RETRY:
+                offsets[code] = bracket(comparator, code, prediction)
+                brackets.append(code)
+                continue
             estimate, new_scale, settled = trip(comparator, code, prediction, curve, scale)
             # steps counted upwards in offset, so every step of a good array is positive
             steps = [sign * (b - a) for a, b in zip(known, known[1:])]
