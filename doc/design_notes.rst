@@ -676,8 +676,8 @@ do. The same run then gave -1.17 mV. Which of the three changes moved it
 most was not run apart. The remaining 0.56 fF between p and q is suspected to
 come from the pair's outer strips, which face the tail and open field.
 
-Wrong-way steps of the trim sweep at ss_cold (open)
----------------------------------------------------
+Wrong-way steps of the trim sweep at ss_cold
+--------------------------------------------
 
 On the extracted comparator the trimsweep bench found three wrong-way steps
 at ss_cold, between codes -113 and -107 (the largest 0.40 mV), and one of
@@ -686,10 +686,56 @@ sweep at ss_cold found none. Codes -111 to -106 bisected one at a time on the
 extracted comparator at ss_cold, 13 decisions each, rose monotonically by 0.24
 to 0.34 mV a code and lay up to 0.57 mV from the sweep's readings (a probe
 bench through ``signoff sim`` of a scratch configuration). The array is
-therefore monotonic there, and the sweep's reading of the split against its
-code-0 curve is suspected to be the error at these far codes. trim_step is
-met either way, but snm_probe's trim_monotonic row will see the same readings
-once the extracted comparator is simulated there.
+therefore monotonic there, and the error lies in the sweep's reading of the
+latch's split against its code-0 curve.
+
+Three changes to the sweep followed, each run with ``signoff sim
+signoff/sense_amp.toml trimsweep`` on the extracted comparator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sweep
+     - ss_cold
+     - sf_cold
+   * - split carried from code to code, a reading that does not settle in
+       four decisions fails the run
+     - failed at code -105, 0.30 mV from the trip point after 8 decisions
+       (CI run)
+     - not run
+   * - unsettled readings and odd steps (falling, or off the mean of the three
+       steps before by more than a factor of two) bracketed by decisions
+       alone, starting from the reading, in 0.1 mV steps
+     - failed at code 120, no flip within 4 mV of the reading
+     - 2 wrong-way steps (-62 to -61 by 0.08 mV, 125 to 126 by 0.26 mV),
+       9 codes bracketed, 390 decisions, 10.7 min
+   * - brackets start from the neighbours' prediction with doubling steps,
+       the codes below an odd step are bracketed in turn, and a reading
+       settles within 0.1 mV instead of 0.15 mV
+     - monotonic, step at most 0.92 mV, 105 codes bracketed, 1,035
+       decisions, 25.9 min
+     - timed out at 30 min
+   * - as above, and through a stretch of bracketed codes the split is read
+       again only every fourth code
+     - monotonic, step at most 0.92 mV, 105 codes bracketed, 894
+       decisions, 19.0 min
+     - monotonic, step at most 0.61 mV, 137 codes bracketed, 1,223
+       decisions, 26.6 min
+
+A copy of the bench that logged every code, run at ss_cold with the second
+sweep, showed why the readings fail: from code -66 downwards every settled
+reading landed 0.7 to 0.9 mV from the trip point that the bracket then found
+(at code -81, -37.54 mV read against -36.68 mV bracketed), so the split's zero
+moves off the trip point as the trim load on one side grows. Its first
+bracket, started from such a reading, had to walk further than its 4 mV. In
+the second sweep a reading that passed the step check could still be wrong,
+and the bracket of the code above it then made the wrong-way step at sf_cold,
+which is why the codes below an odd step are now bracketed too. The runs of
+the last two sweeps shared the machine with five to seven other simulations.
+A decision of the extracted comparator costs about 340 time points and 1.3 to
+1.7 s there, so the sweep takes 15 to 27 minutes a corner, against the 2
+minutes that the budget table of the architecture allows, and the bench's
+time-out is 45 minutes.
 
 Setup slack of probe_ctrl at the slow corner
 --------------------------------------------
