@@ -244,14 +244,14 @@ class Schedule:
     def ramp(self, start, value, edge):
         # ngspice never steps back past an accepted point, so the history before start is dropped
         present = self.value(start)
-        if edge == 0:
+        if edge == 0 or present == value == self.values[-1]:
             self.times, self.values = [start], [float(value)]
         else:
             self.times, self.values = [start, start + edge], [present, float(value)]
 
 
 class Session:
-    def __init__(self, deck, *, max_step=10e-9, step=1e-10, stop=1.0, source_file=None):
+    def __init__(self, deck, *, max_step=10e-9, step=1e-10, stop=1.0, source_file=None, logic_sources=()):
         self.library = Library.get()
         if self.library.session is not None:
             raise SimulationError("another ngspice session is open in this process")
@@ -263,6 +263,10 @@ class Session:
         self.points = 0
         self.closed = False
         self.schedules = {name: Schedule() for name in external_sources(deck)}
+        self.logic_sources = {name.lower() for name in logic_sources}
+        unknown = self.logic_sources - set(self.schedules)
+        if unknown:
+            raise SimulationError(f"{', '.join(sorted(unknown))} not external sources of this deck")
         self.library.session = self
         try:
             for command in start_up_lines():
@@ -348,7 +352,12 @@ class Session:
         return self.time
 
     def corners(self):
-        for schedule in self.schedules.values():
+        # A source that drives only the input bridges of event-driven logic puts no charge on
+        # its node, so its corners are left without a breakpoint, after each of which ngspice
+        # cuts the time step tenfold. Its edges still start on the stops of advance.
+        for name, schedule in self.schedules.items():
+            if name in self.logic_sources:
+                continue
             for time in schedule.times:
                 if time > self.time:
                     yield time

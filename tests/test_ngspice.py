@@ -63,6 +63,46 @@ def test_ramp_takes_its_edge():
         assert session.voltage("in") == pytest.approx(0.75, abs=1e-9)
 
 
+LOGIC = """rc and a logic pin, both from external sources
+vin in 0 dc 0 external
+r1 in out 1k
+c1 out 0 1n
+vpin pin 0 dc 0 external
+rpin pin 0 1meg
+.end
+"""
+
+
+def test_unchanged_level_adds_no_corner():
+    with Session(RC) as session:
+        session.set("vin", 1.0, 10e-9)
+        session.advance(50e-9)
+        session.set("vin", 1.0, 10e-9)
+        assert list(session.corners()) == []
+        session.set("vin", 0.5, 10e-9)
+        assert list(session.corners()) == pytest.approx([session.time + 10e-9], rel=1e-12)
+        session.advance(20e-9)
+        assert session.voltage("in") == pytest.approx(0.5, abs=1e-12)
+
+
+def test_logic_source_ramps_without_breakpoints():
+    with Session(LOGIC, logic_sources=["VPIN"]) as session:
+        session.advance(100e-9)
+        session.set("vin", 1.0, 10e-9)
+        session.set("vpin", 1.8, 10e-9)
+        assert list(session.corners()) == pytest.approx([session.time + 10e-9], rel=1e-12)
+        session.advance(400e-9)
+        assert session.voltage("pin") == pytest.approx(1.8, abs=1e-9)
+        session.set("vpin", 0.0, 10e-9)
+        session.advance(5e-9)
+        assert session.voltage("pin") == pytest.approx(0.9, abs=1e-6)
+
+
+def test_unknown_logic_source_raises():
+    with pytest.raises(SimulationError, match="vclk"):
+        Session(LOGIC, logic_sources=["vpin", "vclk"])
+
+
 def test_kit_inverter_matches_batch_pwl(run_folder):
     start, rise, early, late, stop = 1e-9, 100e-12, 1.13e-9, 1.5e-9, 2e-9
     figures = run_batch(
