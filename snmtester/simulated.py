@@ -18,8 +18,9 @@ METER_RESISTANCE = 10e9
 OUT_LOAD = 20e-15
 
 CLOCK_HALF = 50e-9
-SAMPLE_BEFORE_EDGE = 1e-9
 CONFIG_EDGES = 4
+# pins that reach only the adc bridges into probe_ctrl's co-simulation
+LOGIC_PINS = PINS[16:]
 
 
 def project_cells(root):
@@ -133,7 +134,7 @@ class SimulatedProbe(Probe):
         if self.session is None:
             text = self.deck()
             (self.folder / "tester.sp").write_text(text)
-            self.session = Session(text, max_step=self.max_step)
+            self.session = Session(text, max_step=self.max_step, logic_sources=[f"v{pin}" for pin in LOGIC_PINS])
         return self.session
 
     def close(self):
@@ -157,14 +158,17 @@ class SimulatedProbe(Probe):
         for pin, bit in pins.items():
             session.set(f"v{pin}", self.supply if bit else 0.0, EDGE)
 
-    def config_clock(self, edges):
+    def config_clock(self, edges, after=0.0):
+        """edges cfg_clk cycles, the last low half lengthened by after"""
         session = self.start()
         half = self.config_period / 2
-        for _ in range(edges):
+        for edge in range(edges):
             session.set("vcfg_clk", self.supply, EDGE)
             session.advance(half)
             session.set("vcfg_clk", 0.0, EDGE)
-            session.advance(half)
+            session.advance(half + (after if edge == edges - 1 else 0.0))
+        if edges == 0 and after:
+            session.advance(after)
 
     def reset(self):
         session = self.start()
@@ -197,16 +201,18 @@ class SimulatedProbe(Probe):
         return session.voltage("sense")
 
     def run_decisions(self, count):
-        # clk low tracks; out is sampled just before each next rising edge
+        # clk low tracks; out holds from 40 ns after the rising edge to the next one
         session = self.start()
         session.set("vclk", 0.0, EDGE)
         session.advance(CLOCK_HALF)
         answers = []
-        for _ in range(count):
+        for decision in range(count):
             session.set("vclk", self.supply, EDGE)
             session.advance(CLOCK_HALF)
-            session.set("vclk", 0.0, EDGE)
-            session.advance(CLOCK_HALF - SAMPLE_BEFORE_EDGE)
             answers.append(session.voltage("out") > self.supply / 2)
-            session.advance(SAMPLE_BEFORE_EDGE)
+            session.set("vclk", 0.0, EDGE)
+            # the last falling edge starts with whatever the tester does next, so that the two
+            # share their time steps
+            if decision < count - 1:
+                session.advance(CLOCK_HALF)
         return answers

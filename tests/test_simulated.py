@@ -99,7 +99,7 @@ def test_sense_and_decisions(run_folder):
         probe.set_vref(1.2)
         start = probe.session.time
         assert probe.decide(3) == [True] * 3
-        assert probe.session.time - start == pytest.approx(50e-9 + 3 * 100e-9, rel=1e-6)
+        assert probe.session.time - start == pytest.approx(50e-9 + 3 * 100e-9 - 50e-9, rel=1e-6)
         probe.set_vref(0.3)
         assert probe.decide(2) == [False] * 2
         assert probe.decisions == 5
