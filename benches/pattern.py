@@ -42,36 +42,41 @@ class Tester:
         self.probe, self.session = probe, probe.start()
         self.decisions, self.reads = 0, []
         self.opened = False
+        self.points = {"write": 0, "read": 0}
 
-    def configure(self, op, row, col, din=0):
+    def configure(self, op, row, col, din=0, after=0.0, clock_low=False):
+        """after lengthens the last low half of cfg_clk; clock_low drops clk on the first edge"""
         edges = EDGES[op] + (op == "write" and self.opened)
         self.probe.drive(config_pins(op, row, col, 0, din))
         self.session.advance(CONFIG_PERIOD / 2)
-        self.probe.config_clock(edges)
+        if clock_low:
+            self.session.set("vclk", 0.0)
+        self.probe.config_clock(edges, after)
         self.opened = op in OPENED
 
     def write(self, row, col, value):
-        self.configure("write", row, col, value)
-        self.session.advance(WRITE_HOLD)
+        points = self.session.points
+        self.configure("write", row, col, value, after=WRITE_HOLD)
+        self.points["write"] += self.session.points - points
 
     def read(self, row, col):
         """read with one decision against vref; returns the bit. The next read or idle closes
         the loop: probe_ctrl opens a cut one edge before sense turns on, and closes it one edge
-        after sense turns off."""
+        after sense turns off. clk falls with the first cfg_clk edge, 4 ns after the last
+        decision was read out, so that the comparator's reset and the line changes share their
+        time steps."""
         vdd = self.probe.vdd
-        self.session.set("vclk", 0.0)
-        start = self.session.time
-        self.configure("read", row, col)
-        self.session.advance(TRACK)
+        start, points = self.session.time, self.session.points
+        self.configure("read", row, col, after=TRACK, clock_low=True)
         self.session.set("vclk", vdd)
         self.session.advance(DECIDE)
         self.reads.append((row, start, self.session.time))
         self.decisions += 1
+        self.points["read"] += self.session.points - points
         return int(self.session.voltage("out") > vdd / 2)
 
     def idle(self):
-        self.session.set("vclk", 0.0)
-        self.configure("idle", 0, 0)
+        self.configure("idle", 0, 0, clock_low=True)
 
 
 def longest_open(session, reads, vdd):
@@ -139,7 +144,8 @@ def run_pattern(inverse, cells):
         tester.idle()
         window = longest_open(probe.session, tester.reads, vdd)
         points = probe.session.points
-    return {"misses": misses, "reads": len(cells), "decisions": tester.decisions, "window": window, "points": points}
+    return {"misses": misses, "reads": len(cells), "decisions": tester.decisions, "window": window, "points": points,
+            "write_points": tester.points["write"], "read_points": tester.points["read"]}
 
 
 def main():
@@ -149,7 +155,7 @@ def main():
         return
     # Each pattern runs in a process of its own, because the co-simulated logic cannot be loaded
     # twice in one process.
-    totals = {"misses": [], "reads": 0, "decisions": 0, "window": 0.0, "points": 0}
+    totals = {"misses": [], "reads": 0, "decisions": 0, "window": 0.0, "points": 0, "write_points": 0, "read_points": 0}
     for inverse in (0, 1):
         done = subprocess.run([sys.executable, __file__, "--inverse", str(inverse)], capture_output=True, text=True)
         if done.returncode:
@@ -164,12 +170,15 @@ def main():
         totals["reads"] += result["reads"]
         totals["decisions"] += result["decisions"]
         totals["window"] = max(totals["window"], result["window"])
-        totals["points"] += result["points"]
+        for key in ("points", "write_points", "read_points"):
+            totals[key] += result[key]
     print(f"bit_errors = {len(totals['misses'])}")
     print(f"bits_read = {totals['reads']}")
     print(f"decisions = {totals['decisions']}")
     print(f"read_window_max_ns = {totals['window'] * 1e9:.1f}")
     print(f"time_points = {totals['points']}")
+    print(f"write_time_points = {totals['write_points']}")
+    print(f"read_time_points = {totals['read_points']}")
 
 
 if __name__ == "__main__":

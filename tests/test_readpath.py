@@ -8,6 +8,7 @@ from benches.readpath import levels_at
 class Session:
     def __init__(self):
         self.time = 0.0
+        self.points = 0
 
     def advance(self, seconds):
         self.time += seconds
@@ -32,7 +33,7 @@ class Probe:
     def drive(self, pins):
         pass
 
-    def config_clock(self, edges):
+    def config_clock(self, edges, after=0.0):
         self.edges.append(edges)
 
 
