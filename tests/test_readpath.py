@@ -9,12 +9,13 @@ class Session:
     def __init__(self):
         self.time = 0.0
         self.points = 0
+        self.changes = []
 
     def advance(self, seconds):
         self.time += seconds
 
     def set(self, source, value, edge=1e-9):
-        pass
+        self.changes.append((self.time, source, value))
 
     def voltage(self, node):
         return 0.0
@@ -35,6 +36,7 @@ class Probe:
 
     def config_clock(self, edges, after=0.0):
         self.edges.append(edges)
+        self.session.advance(edges * pattern.CONFIG_PERIOD + after)
 
 
 def test_levels_at_the_edge_between_sparse_points():
@@ -71,3 +73,19 @@ def test_write_after_an_opened_row_gets_the_edge_that_closes_the_cuts():
     tester.read(2, 2)
     tester.write(2, 1, 1)
     assert probe.edges == [2, 2, 4, 3, 2, 4, 2, 2, 4, 3]
+
+
+def test_read_drops_clk_on_the_first_edge_and_tracks_after_the_last():
+    probe = Probe()
+    tester = pattern.Tester(probe)
+    tester.write(0, 0, 1)
+    written = probe.session.time
+    assert written == pytest.approx(pattern.CONFIG_PERIOD * 2.5 + pattern.WRITE_HOLD)
+    tester.read(0, 0)
+    clock = [(time, value) for time, source, value in probe.session.changes if source == "vclk"]
+    first_edge = written + pattern.CONFIG_PERIOD / 2
+    rising = first_edge + 4 * pattern.CONFIG_PERIOD + pattern.TRACK
+    assert clock == [(pytest.approx(first_edge), 0.0), (pytest.approx(rising), 1.8)]
+    row, start, decided = tester.reads[0]
+    assert (row, start) == (0, pytest.approx(written))
+    assert decided == pytest.approx(rising + pattern.DECIDE)
