@@ -155,8 +155,9 @@ SNM.
 
 A pattern is read back by dynamic reads with the force pin at 0 V and vref at
 vdd/2. The tester configures read straight from idle or from the previous
-read, and gives four cfg_clk edges. probe_ctrl opens the row's cuts one edge
-before it turns sense on, by the fourth edge, with the pin TG off. After 20 ns
+read, and gives four cfg_clk edges, dropping clk with the first. probe_ctrl
+opens the row's cuts one edge before it turns sense on, by the fourth edge,
+with the pin TG off. After 20 ns
 of tracking the tester raises clk, reads out 45 ns later, and configures the
 next read or idle, whose second edge closes the cuts. The loop must stay open
 for under 200 ns, because at 125 C a low-held input leaks up through its off

@@ -102,6 +102,50 @@ idle two, write two), goes from idle to read directly, and runs at the
 default relative tolerance of 1e-3, since it judges logic levels. A read then
 took about 500 points.
 
+Time points of the dynamic reads
+--------------------------------
+
+The pattern bench took 33 to 53 minutes a corner against a budget of 6, and
+the measure bench about 30 minutes against 12. Short runs by hand of the
+pattern bench's first pattern at tt (signoff's header and netlist, so with the
+extracted comparator and col_tg, a reset, one write and three reads) show
+where the points go. A read after a read took about 400 time points: 43 while
+clk fell before the first cfg_clk edge, 100 around that edge, 40 to 55 around
+each of the other three, 10 for the track phase and 130 for the decision. A
+write took about 100. ngspice cuts its time step tenfold after every
+breakpoint, and each source corner, stop and line edge of the co-simulation's
+output bridges is one.
+
+The session now leaves the corners of the pins that reach only probe_ctrl's
+input bridges (rst_n, cfg_clk, row, col, op, half, din) without a breakpoint,
+because those nodes carry no charge and their edges still start on the stops.
+The tester drops clk with the first cfg_clk edge of a read, 4 ns later than
+before and after the last decision was read out, so the comparator's reset
+shares its time steps with the first line changes. This is a change of the
+tester's read sequence. The line timing, the 20 ns of tracking after the last
+edge and the read-out 45 ns after clk rises are unchanged, and clk still runs
+at about 10 MHz. The write hold and the track phase follow the last cfg_clk
+edge without a stop of their own. The three reads then took 271, 351 and 367
+points against 311, 405 and 417 before.
+
+The simulated tester reads a decision out as clk falls, 50 ns after it rose,
+in place of 1 ns before the next rising edge, and leaves the last falling edge
+to start with whatever the tester does next (a vref or trim change). out is
+valid from 40 ns after the rising edge, so the read-out is no later than the
+datasheet allows. The ten decisions of the measure bench's trim took 5,287
+points against 6,077, and gave the same code.
+
+Options measured on the same short run and not taken: ``trtol=14`` and
+``itl4=4`` gave exactly the same points and iterations, and ``method=gear`` took
+more points. ``reltol=1e-2`` took less than half the points of a read, but it
+is ten times looser than the tolerance the bench was checked at, so it was not
+used. A time point cost 35 to 58 ms in these runs, with about 10,900 circuit
+equations, four Newton iterations a point and a quarter of the points
+rejected, and with device evaluation taking 70 % of the time. Each read still
+costs about 130 points in the decision and about 40 at each cfg_clk edge, so
+the budgets of 6 and 12 minutes are not met. The figures of the full runs
+stand in signoff/pending.
+
 Faster measure settings
 -----------------------
 
@@ -366,6 +410,12 @@ to the end, with no stop or breakpoint, grew by 16 MB over 6,431 points. On a
 ngspice then stored every node of the macro at every point. The session now
 deletes only its own stops, by number from ``status``. The same whole-macro
 run then grew by 1.3 MB over 5,537 points, from 1,571 MB after loading.
+
+The full pattern runs at tt and ss_cold (``signoff sim``, two runs at once,
+extracted comparator and col_tg) confirm it. Each pattern process held about
+1,633 MB a minute after it started and 1,642 MB at its end, about 31,000 points
+later, so it grew by about 0.3 kB a point, and the largest process of either
+run reached 1.68 GB (``/usr/bin/time -v``), within the 2.5 GB allowed a run.
 
 Write SNM at ff_hot and fs_hot
 ------------------------------
