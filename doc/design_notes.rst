@@ -143,8 +143,40 @@ used. A time point cost 35 to 58 ms in these runs, with about 10,900 circuit
 equations, four Newton iterations a point and a quarter of the points
 rejected, and with device evaluation taking 70 % of the time. Each read still
 costs about 130 points in the decision and about 40 at each cfg_clk edge, so
-the budgets of 6 and 12 minutes are not met. The figures of the full runs
-stand in signoff/pending.
+the budgets of 6 and 12 minutes are not met.
+
+The full runs (``signoff sim``, two at once, extracted comparator and col_tg)
+gave these figures. A read took about 360 points and a write about 116. The
+read window stayed at 101 ns, because no line moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - result
+     - time points
+     - wall time
+     - largest process
+   * - pattern, tt
+     - 0 of 128 bits wrong
+     - 62,251
+     - 46 min
+     - 1.68 GB
+   * - pattern, ss_cold
+     - 0 of 128 bits wrong
+     - 63,019
+     - 46 min
+     - 1.68 GB
+   * - pattern, ff_hot
+     - 0 of 128 bits wrong
+     - 60,702
+     - 37 min
+     - 1.68 GB
+   * - measure, tt
+     - read_error_pct 0.0912 %, trim code 2, 58 decisions
+     - 49,149
+     - 27 min
+     - 1.69 GB
 
 Faster measure settings
 -----------------------
