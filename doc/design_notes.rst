@@ -147,7 +147,8 @@ the budgets of 6 and 12 minutes are not met.
 
 The full runs (``signoff sim``, two at once, extracted comparator and col_tg)
 gave these figures. A read took about 360 points and a write about 116. The
-read window stayed at 101 ns, because no line moved.
+longest loop-open window was 101 ns at each corner, and the cfg_clk edges, so
+the line changes, fall at the same times as before.
 
 .. list-table::
    :header-rows: 1
