@@ -82,9 +82,10 @@ model-records: rtl layout
 	signoff sim -j 2 signoff/snm_probe.toml trim --corner $(RECORD_CORNERS) --samples 8 --at temp=27 --at vdd=1.8 --out $(RECORDS)/trim
 	$(VENV)/bin/python doc/model_records.py $(RECORDS) doc
 
-# every configuration at once, eight runs in all, each shown whole when it ends
+# every configuration at once, ten runs while all three are busy and seven once the two analog ones
+# end, each shown whole when it ends
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(SIGNOFF_CONFIGS))
-JOBS_snm_probe := 6
+JOBS_snm_probe := 7
 JOBS_sense_amp := 2
 signoff: rtl layout
 	@$(MAKE) --no-print-directory -j $(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)
