@@ -132,19 +132,60 @@ data of its row, so the tester rewrites the row afterwards.
 Tester procedure
 ----------------
 
-Trim is done once, at 27 C and 1.8 V. The tester selects hold_snm on row 8 of
-any column, forces vdd/2, sets vref to vdd/2 and bisects the signed trim code
-until the decisions split evenly. That code is held for every later condition.
+A test program measures one cell in the order below. The settings are those
+of the measure bench, which runs the whole sequence for read SNM on the
+transistors at tt (row 5, column 2, one decision a comparator step). Its
+decision counts come from ``signoff sim signoff/snm_probe.toml measure
+--corner tt`` (schematic, with the extracted comparator and col_tg), which
+found code 2 and a read SNM error of 0.091 % in 58 decisions and 49,149 time
+points.
 
-A transfer curve is taken by stepping the force level and reading the sense
-pin with the voltmeter after it settles, with steps of 5 mV or less near the
-corners of the SNM square. Inside the TG dead band at the slow, cold corner the
-tester waits several microseconds a point. The points near the square's corners
-are then refined with the comparator, bisecting vref in a narrow window around
-the voltmeter reading. The cal curve is taken on row 8 of the same column at
-the same levels. The cal error e(v), force minus sensed level, covers the force
-and the sense path together, so half of it is subtracted from each: the input
-becomes F - e(F)/2 and the output s + e(s)/2.
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 12
+
+   * - step
+     - settings
+     - decisions
+   * - 1 trim
+     - At 27 C and 1.8 V only. hold_snm on row 8 of the column, force and
+       vref at vdd/2. The cal path's drop at vdd/2 is read on the voltmeter
+       and kept. The signed code is bisected between -127 and 127 until the
+       decisions split. The code is then held for every later condition.
+     - 10
+   * - 2 write the row
+     - write of each column in turn with the pattern to be measured, 200 ns a
+       write, then idle.
+     - 0
+   * - 3 coarse sweep
+     - read_snm (or hold_snm, write_snm) on the cell, both halves, force in
+       25 mV steps from 0 to vdd, voltmeter read 4 us after each force step of
+       100 ns. The square's corners are found on these curves.
+     - 0
+   * - 4 fine sweep
+     - the same, with 5 mV steps within 40 mV of each corner added to the
+       coarse levels.
+     - 0
+   * - 5 refine
+     - two force levels nearest each corner, on each half. vref is bisected in
+       six steps of a 10 mV window centred on the voltmeter reading plus the
+       trim drop (0.16 mV resolution).
+     - 48
+   * - 6 cal curve
+     - the same op on row 8 of the same column at the levels of step 4, read
+       on the voltmeter.
+     - 0
+   * - 7 subtract
+     - half the cal error e(v), force minus sensed level, comes off each side:
+       the input becomes F - e(F)/2 and the output s + e(s)/2. The square is
+       taken on the corrected curves.
+     - 0
+
+The measurement destroys the row's data, so the tester writes the row again
+afterwards. Inside the TG dead band at ss_cold (near 0.8 V) the sense node
+does not settle within any practical wait, and near the levels that set the
+SNM (0.3 and 1.6 V) it needs 5.2 us there, so the tester waits at least 6 us a
+point at that corner (settling bench, design notes).
 
 Hold and read SNM are the side of the largest square in the smaller lobe of
 the butterfly, by the 45-degree rotation method. Write SNM is the side of the
@@ -162,7 +203,9 @@ of tracking the tester raises clk, reads out 45 ns later, and configures the
 next read or idle, whose second edge closes the cuts. The loop must stay open
 for under 200 ns, because at 125 C a low-held input leaks up through its off
 force TG. At the cfg_clk of 125 MHz used here a read holds the loop open for
-about 110 ns. open and close give the same steps one at a time.
+at most 101 ns (pattern bench at tt, ss_cold and ff_hot, schematic with the
+extracted comparator and col_tg). open and close give the same steps one at a
+time.
 
 .. list-table:: cfg_clk edges a step needs
    :header-rows: 1
