@@ -16,7 +16,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from cmp_drive import Comparator, environment  # noqa: E402
+from cmp_drive import Comparator, SimulationError, environment  # noqa: E402
 from cmp_measure import SplitCurve, sweep_figures  # noqa: E402
 
 # a second decision is taken where the first put the input further than this from the trip point;
@@ -33,6 +33,8 @@ FINE = 0.05e-3
 STEP_FACTOR = 2.0
 # after two bracketed codes in a row, the split is read again at every RETRY-th code only
 RETRY = 4
+# a transient that stops short is started again at most this often for one code
+RESTARTS = 2
 # distances of the split curve, taken at code 0 either side of its bisected offset
 CURVE = (0.02e-3, 0.05e-3, 0.1e-3, 0.2e-3, 0.4e-3, 0.8e-3, 1.6e-3)
 
@@ -117,7 +119,43 @@ def steps_into(offsets, sign, magnitude):
     return steps[-1], steps[:-1]
 
 
-def sweep(comparator):
+def measure_code(comparator, sign, magnitude, offsets, brackets, curve, scale):
+    """Offset at code sign * magnitude into offsets, and the scale that the next code starts from."""
+    code = sign * magnitude
+    # the guess steps on by the mean of the last three steps, which varies less than one
+    known = [offsets[sign * back] for back in range(max(0, magnitude - 4), magnitude)]
+    step = (known[-1] - known[0]) / (len(known) - 1) if len(known) > 1 else 0.0
+    prediction = known[-1] + step
+    # through a stretch where the split is off, codes go straight to a bracket, and the
+    # reading is tried again every RETRY codes
+    run = next((back for back in range(magnitude) if sign * (magnitude - 1 - back) not in brackets), magnitude)
+    if run >= 2 and run % RETRY:
+        offsets[code] = bracket(comparator, code, prediction)
+        brackets.append(code)
+        return scale
+    estimate, new_scale, settled = trip(comparator, code, prediction, curve, scale)
+    # steps counted upwards in offset, so every step of a good array is positive
+    steps = [sign * (b - a) for a, b in zip(known, known[1:])]
+    if settled and not odd_step(sign * (estimate - known[-1]), steps):
+        offsets[code] = estimate
+        return new_scale
+    # a reading that went astray can land far from the code, so the bracket starts from the
+    # prediction, which is within a step or two of it
+    offsets[code] = bracket(comparator, code, prediction)
+    brackets.append(code)
+    # an odd step into a bracket puts the doubt on the reading below it, so codes below are
+    # bracketed in turn until the steps look like the ones before them
+    below = magnitude - 1
+    while below > 0 and sign * below not in brackets and odd_step(*steps_into(offsets, sign, below + 1)):
+        offsets[sign * below] = bracket(comparator, sign * below, offsets[sign * below])
+        brackets.append(sign * below)
+        below -= 1
+    return scale
+
+
+def sweep(comparator, recover=None):
+    """Offsets of every code and the codes bracketed. Where the transient stops short, recover
+    starts it again and the code is measured again, at most RESTARTS times a code."""
     start = comparator.offset(-0.04, 0.04, 13)
     curve = split_curve(comparator, start)
     offsets = {0: start}
@@ -127,42 +165,31 @@ def sweep(comparator):
         # starts from the scale that the code before it ended with
         scale = 1.0
         for magnitude in range(1, 128):
-            code = sign * magnitude
-            # the guess steps on by the mean of the last three steps, which varies less than one
-            known = [offsets[sign * back] for back in range(max(0, magnitude - 4), magnitude)]
-            step = (known[-1] - known[0]) / (len(known) - 1) if len(known) > 1 else 0.0
-            prediction = known[-1] + step
-            # through a stretch where the split is off, codes go straight to a bracket, and the
-            # reading is tried again every RETRY codes
-            run = next((back for back in range(magnitude) if sign * (magnitude - 1 - back) not in brackets), magnitude)
-            if run >= 2 and run % RETRY:
-                offsets[code] = bracket(comparator, code, prediction)
-                brackets.append(code)
-                continue
-            estimate, new_scale, settled = trip(comparator, code, prediction, curve, scale)
-            # steps counted upwards in offset, so every step of a good array is positive
-            steps = [sign * (b - a) for a, b in zip(known, known[1:])]
-            if settled and not odd_step(sign * (estimate - known[-1]), steps):
-                offsets[code], scale = estimate, new_scale
-            else:
-                # a reading that went astray can land far from the code, so the bracket starts
-                # from the prediction, which is within a step or two of it
-                offsets[code] = bracket(comparator, code, prediction)
-                brackets.append(code)
-                # an odd step into a bracket puts the doubt on the reading below it, so codes
-                # below are bracketed in turn until the steps look like the ones before them
-                below = magnitude - 1
-                while below > 0 and sign * below not in brackets and odd_step(*steps_into(offsets, sign, below + 1)):
-                    offsets[sign * below] = bracket(comparator, sign * below, offsets[sign * below])
-                    brackets.append(sign * below)
-                    below -= 1
+            for attempt in range(RESTARTS + 1):
+                try:
+                    scale = measure_code(comparator, sign, magnitude, offsets, brackets, curve, scale)
+                    break
+                except SimulationError:
+                    if recover is None or attempt == RESTARTS:
+                        raise
+                    recover()
+                    # a code bracketed before the stop is bracketed again from its start
+                    brackets[:] = [code for code in brackets if abs(code) < magnitude or code * sign < 0]
     return offsets, brackets
 
 
 def main():
-    folder, vdd, _, header = environment()
+    folder, vdd, temp, header = environment()
+    restarts = []
     with Comparator(folder, header, vdd) as comparator:
-        offsets, brackets = sweep(comparator)
+
+        def recover():
+            # ngspice can stop a transient on a time step too small in the latch; the circuit
+            # stays loaded, so the transient starts again from the operating point
+            restarts.append(comparator.decisions)
+            comparator.restart(temp, vdd)
+
+        offsets, brackets = sweep(comparator, recover)
         decisions, points = comparator.decisions, comparator.points
     with open(folder / "trimsweep.csv", "w") as table:
         table.write("code,offset_mv\n")
@@ -171,6 +198,7 @@ def main():
     for name, value in sweep_figures(offsets).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"bracketed_codes = {len(brackets)}")
+    print(f"restarts = {len(restarts)}")
     print(f"decisions = {decisions}")
     print(f"time_points = {points}")
 

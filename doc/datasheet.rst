@@ -223,6 +223,81 @@ time.
    * - idle after read
      - 2
 
+Curves
+------
+
+.. figure:: butterfly.png
+
+   Butterfly curves of the cell at row 5, column 2 through the whole macro
+   after cal subtraction, against the bare sram6t swept directly, for hold,
+   read and write at each corner. Made by plots/butterfly.py from ``make
+   butterfly`` (snm bench, schematic with the extracted comparator and col_tg).
+
+.. figure:: trimsweep.png
+
+   Trip point of the extracted comparator at every signed trim code and the
+   step from the code below, at each corner. Made by plots/trimsweep.py from the
+   trimsweep runs of ``signoff run signoff/sense_amp.toml`` (extracted).
+
+.. figure:: core.png
+
+   The drawn core, comparator and col_tg, made by layout/draw_core.py (see
+   doc/layout.rst).
+
+Comparator mode
+---------------
+
+``make comparator-mode`` runs the tester's sequence of the procedure above
+for hold, read and write SNM at each corner on the extracted comparator and
+col_tg (comparator_mode bench, schematic for the other blocks, 6 us settling
+a point, two refined points a square corner with one decision a bisection
+step). The bench trims at the corner's own supply and temperature, not at
+27 C and 1.8 V. The figures below are SNM errors from one run of that target
+(``signoff sim`` at each corner, build/comparator_mode). A miss of the window
+means that the comparator's level at a refined point lay more than 5 mV from
+the voltmeter reading, so that mode gave no figure. The design notes give the
+suspected causes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - trim code
+     - hold
+     - read
+     - write
+     - decisions (trim, read, write)
+   * - tt
+     - 2
+     - window missed at 0.72 V
+     - 0.094 %
+     - 0.28 %
+     - 10, 48, 24
+   * - ss_cold
+     - no split in the trim range
+     - not reached
+     - not reached
+     - not reached
+     - 
+   * - ff_hot
+     - FFTRIM
+     - FFHOLD
+     - FFREAD
+     - FFWRITE
+     - FFDEC
+   * - sf_cold
+     - -9
+     - window missed at 0.72 V
+     - window missed at 0.56 V
+     - 0.10 %
+     - 10, none, 24
+   * - fs_hot
+     - -1
+     - window missed at 0.70 V
+     - window missed at 0.71 V
+     - window missed at 0 V
+     - 10, none, none
+
 Control logic implementation
 ----------------------------
 

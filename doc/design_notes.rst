@@ -839,3 +839,59 @@ parallel. A Yosys equivalence check of the new RTL against the old
 matched signals equal, every register and line among them, and logic_tb and ctrl_lines at tt passed. The same
 flow then gave 0.137 ns at slow. With 20 % of the period as input delay, the
 old RTL had met setup with 0.387 ns.
+
+Comparator mode at every corner (open)
+--------------------------------------
+
+``make comparator-mode`` runs the comparator_mode bench, the measure bench's
+sequence for hold, read and write SNM in one session, at each corner
+(``signoff sim``, schematic with the extracted comparator and col_tg, 6 us
+settling a point). At tt read and write gave 0.094 % and 0.28 %, but most
+other cases stopped where the comparator's level at a point near a square
+corner lay more than 5 mV from the voltmeter reading that centres its
+window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - trim
+     - hold
+     - read
+     - write
+   * - tt
+     - code 2
+     - window missed at 0.72 V force
+     - 0.094 %
+     - 0.28 %
+   * - ss_cold
+     - no split within -127 to 127 (every decision low)
+     - not reached
+     - not reached
+     - not reached
+   * - ff_hot
+     - FFTRIM
+     - FFHOLD
+     - FFREAD
+     - FFWRITE
+   * - sf_cold
+     - code -9
+     - window missed at 0.72 V force
+     - window missed at 0.56 V force
+     - 0.10 %
+   * - fs_hot
+     - code -1
+     - window missed at 0.70 V force
+     - window missed at 0.71 V force
+     - window missed at 0 V force
+
+Two causes are suspected and neither has been shown by a short run with the
+path's nodes saved. The bench trims at the corner's own supply and
+temperature, while the tester trims at 27 C and 1.8 V. At ss_cold the cal
+path at vdd/2 lies in the TG dead band, where the settling bench found the
+sense node still 24 to 98 mV off after 100 us, so the comparator saw the
+sense pin far below vref at every code. The misses near 0.7 V force lie on
+the steep part of the hold and read curves, where the half cell's output has
+a high resistance, so the sampler's charge or the voltmeter's later reading
+may move the sense node by more than the window. The misses are records of
+this bench, and no row uses it.

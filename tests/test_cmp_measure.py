@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import noise  # noqa: E402
 import trim  # noqa: E402
 import trimsweep  # noqa: E402
-from cmp_drive import code_pins, environment  # noqa: E402
+from cmp_drive import SimulationError, code_pins, environment  # noqa: E402
 from cmp_measure import (  # noqa: E402
     BOLTZMANN,
     SplitCurve,
@@ -434,3 +434,40 @@ def test_sweep_step_is_the_unit():
     model = LatchModel(0.5e-3, gain_per_code=0.0)
     offsets, _ = trimsweep.sweep(model)
     assert sweep_figures(offsets)["step_max_mv"] == pytest.approx(0.5, abs=0.03)
+
+
+class StoppingLatch(LatchModel):
+    """A latch whose transient stops short once, at a given decision, as ngspice does on a time
+    step too small; recover starts it again."""
+
+    def __init__(self, stop_at, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.stop_at, self.stopped, self.recoveries = stop_at, False, 0
+
+    def track(self, difference=None, code=None):
+        if self.stopped:
+            raise AssertionError("a stopped transient was driven on")
+        if self.decisions == self.stop_at:
+            self.stop_at, self.stopped = None, True
+            raise SimulationError("transient stopped at 1 s before 2 s")
+        super().track(difference, code)
+
+    def recover(self):
+        self.stopped = False
+        self.recoveries += 1
+
+
+@pytest.mark.parametrize("stop_at", [40, 300])
+def test_sweep_measures_a_code_again_after_the_transient_stops(stop_at):
+    model = StoppingLatch(stop_at, 0.24e-3, 2 / 127, bias=creeping_bias)
+    offsets, _ = trimsweep.sweep(model, model.recover)
+    assert model.recoveries == 1
+    errors = [abs(offsets[code] - model.trip_point(code)) for code in offsets]
+    assert max(errors) < 0.08e-3
+    assert len(offsets) == 255
+
+
+def test_sweep_without_recovery_fails_where_the_transient_stops():
+    model = StoppingLatch(40, 0.24e-3, 2 / 127)
+    with pytest.raises(SimulationError):
+        trimsweep.sweep(model)
