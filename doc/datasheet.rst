@@ -280,11 +280,11 @@ suspected causes.
      - not reached
      - 
    * - ff_hot
-     - FFTRIM
-     - FFHOLD
-     - FFREAD
-     - FFWRITE
-     - FFDEC
+     - 6
+     - curve folds back after cal subtraction
+     - 0.28 %
+     - 1.49 %
+     - 10, 48, 24
    * - sf_cold
      - -9
      - window missed at 0.72 V

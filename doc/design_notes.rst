@@ -870,10 +870,10 @@ window.
      - not reached
      - not reached
    * - ff_hot
-     - FFTRIM
-     - FFHOLD
-     - FFREAD
-     - FFWRITE
+     - code 6
+     - curve folds back after cal subtraction
+     - 0.28 %
+     - 1.49 %
    * - sf_cold
      - code -9
      - window missed at 0.72 V force
@@ -894,4 +894,8 @@ sense pin far below vref at every code. The misses near 0.7 V force lie on
 the steep part of the hold and read curves, where the half cell's output has
 a high resistance, so the sampler's charge or the voltmeter's later reading
 may move the sense node by more than the window. The misses are records of
-this bench, and no row uses it.
+this bench, and no row uses it. At ff_hot the hold curves after cal
+subtraction fold back in the rotated frame (a slope of +1 or more), which the
+SNM routine refuses rather than reading a square from them. The five runs took
+50, 2, 95, 56 and 34 minutes (tt, ss_cold, ff_hot, sf_cold, fs_hot, four at
+once on a full machine) and held up to 1.7 GB.
