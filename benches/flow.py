@@ -98,8 +98,12 @@ def run_flow(work):
     log = work / "flow.log"
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"PROJECT_DIR={ROOT}", "NUM_CORES=2"]
+    # the flow's targets must run one after another: under a parallel make of the project the
+    # inherited job flags let it ask for a floorplan file before the step that writes it
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     with open(log, "w") as handle:
-        done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
+        done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=environment)
     if done.returncode:
         tail = log.read_text().splitlines()[-20:]
         raise ReportError("\n".join([f"flow failed with exit code {done.returncode}, see {log}"] + tail))

@@ -899,3 +899,16 @@ subtraction fold back in the rotated frame (a slope of +1 or more), which the
 SNM routine refuses rather than reading a square from them. The five runs took
 50, 2, 95, 56 and 34 minutes (tt, ss_cold, ff_hot, sf_cold, fs_hot, four at
 once on a full machine) and held up to 1.7 GB.
+
+The flow bench under the project's parallel make
+------------------------------------------------
+
+In the CI run the flow bench stopped at once: the stock flow asked for
+2_1_floorplan.sdc, for which its Makefile has no rule, before the step that
+writes it. signoff ran the bench under ``make check``, whose ``make -j``
+passes its job flags (MAKEFLAGS, MAKELEVEL) down to every child, so the
+flow's own make joined the job server and ran its steps in parallel. ``make
+-j 3 flow`` gave the same stop in build/flow, and the same command passed
+with the figures of the earlier run once benches/flow.py left those variables
+out of the flow's environment (0 violations, setup 0.137 and 2.740 ns, hold
+1.028 and 0.241 ns at slow and fast).

@@ -100,3 +100,25 @@ def test_flow_home_is_required(tmp_path, monkeypatch):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "missing"))
     with pytest.raises(ReportError, match="FLOW_HOME"):
         flow.run_flow(tmp_path / "flow")
+
+
+def test_flow_runs_without_the_project_make_job_flags(tmp_path, monkeypatch):
+    # under make -j of the project, the flow's make must not join the job server
+    (tmp_path / "orfs").mkdir()
+    (tmp_path / "orfs" / "Makefile").write_text("all:\n")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "orfs"))
+    monkeypatch.setenv("MAKEFLAGS", "-j3 --jobserver-auth=fifo:/tmp/none")
+    monkeypatch.setenv("MAKELEVEL", "2")
+    seen = {}
+
+    class Done:
+        returncode = 0
+
+    def run(command, **options):
+        seen.update(options["env"])
+        return Done()
+
+    monkeypatch.setattr(flow.subprocess, "run", run)
+    flow.run_flow(tmp_path / "work")
+    assert "MAKEFLAGS" not in seen and "MAKELEVEL" not in seen
+    assert seen["FLOW_HOME"] == str(tmp_path / "orfs")
