@@ -203,8 +203,8 @@ of tracking the tester raises clk, reads out 45 ns later, and configures the
 next read or idle, whose second edge closes the cuts. The loop must stay open
 for under 200 ns, because at 125 C a low-held input leaks up through its off
 force TG. At the cfg_clk of 125 MHz used here a read holds the loop open for
-at most 101 ns (pattern bench at tt, ss_cold and ff_hot, schematic with the
-extracted comparator and col_tg). open and close give the same steps one at a
+at most 101.2 ns (pattern bench of the CI run at every corner, extracted
+core). open and close give the same steps one at a
 time.
 
 .. list-table:: cfg_clk edges a step needs
@@ -222,6 +222,155 @@ time.
      - 4
    * - idle after read
      - 2
+
+Characteristics
+---------------
+
+The figures below come from one run of the project's CI on a clean clone
+(``make check``), except where the run column names another. The whole-macro
+benches simulate the extracted comparator and col_tg with the other blocks as
+schematics (extracted core). Typical is tt, 1.8 V, 27 C, and the worst figure
+is taken over the five corners and, where a row draws them, the mismatch
+seeds. Errors and offsets are magnitudes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - typical
+     - worst (corner)
+     - source
+     - run
+   * - snm_read_error
+     - 5 % at most
+     - 0.019 %
+     - 0.086 % (ff_hot)
+     - extracted core
+     - CI, snm
+   * - snm_hold_error
+     - 5 % at most
+     - 0.027 %
+     - 0.111 % (fs_hot)
+     - extracted core
+     - CI, snm
+   * - snm_write_error
+     - 5 % at most
+     - 0.163 %
+     - 1.48 % (ff_hot)
+     - extracted core
+     - CI, snm
+   * - snm_*_error_2pct (stretch)
+     - 2 % at most
+     - as above
+     - as above, met
+     - extracted core
+     - CI, snm
+   * - raw_drop at 125 C
+     - 1 % of vdd at most
+     - 0.044 %
+     - 0.48 % (fs_hot)
+     - extracted core
+     - CI, drop
+   * - offset_trimmed, 27 C, 1.8 V, 8 seeds
+     - 2 mV at most
+     - 0.61 mV
+     - 0.72 mV (sf_cold)
+     - extracted comparator
+     - CI, trim
+   * - offset_held, -40 and 125 C by 1.62 and 1.98 V, 4 seeds
+     - 5 mV at most
+     - 3.93 mV (-40 C, 1.62 V)
+     - 4.16 mV (fs_hot, 125 C, 1.98 V)
+     - extracted comparator
+     - CI, trim
+   * - offset_untrimmed, 8 seeds
+     - reported
+     - 12.4 mV
+     - 13.0 mV (ff_hot)
+     - extracted comparator
+     - CI, trim
+   * - trim_range_positive
+     - 30 mV at least
+     - 64.6 mV
+     - 50.5 mV (sf_cold)
+     - extracted comparator
+     - CI, trimsweep (fs_hot by signoff sim)
+   * - trim_range_negative
+     - 30 mV at least
+     - 65.8 mV
+     - 49.5 mV (ss_cold)
+     - extracted comparator
+     - CI, trimsweep (fs_hot by signoff sim)
+   * - trim_step
+     - 2 mV at most
+     - 0.77 mV
+     - 1.01 mV (ff_hot)
+     - extracted comparator
+     - CI, trimsweep (fs_hot by signoff sim)
+   * - trim_monotonic
+     - 0 at most
+     - 0
+     - 0
+     - extracted comparator
+     - CI, trimsweep (fs_hot by signoff sim)
+   * - input_noise
+     - 1 mV rms at most
+     - 0.49 mV
+     - 0.64 mV (ff_hot)
+     - extracted comparator
+     - CI, noise
+   * - supply_current at 10 MHz
+     - 50 uA at most
+     - 23.0 uA
+     - typical only
+     - extracted core
+     - CI, current
+   * - model_agreement
+     - 1 point at most
+     - 0.072 points
+     - typical only
+     - model against extracted core
+     - CI, model
+   * - function_typical
+     - 5 % at most
+     - 0.091 % (58 decisions)
+     - typical only
+     - extracted core
+     - CI, measure
+   * - function_corners
+     - 0 bits at most
+     - 0 of 128 bits
+     - 0 bits at every corner
+     - extracted core
+     - CI, pattern
+   * - logic_bench, logic_reset
+     - 0 at most
+     - 0, 0
+     - no corners
+     - RTL in Icarus
+     - CI, logic_tb
+   * - flow_violations
+     - 0 at most
+     - 0
+     - own corners
+     - routed probe_ctrl
+     - make -j 3 flow
+   * - flow_setup_slow, flow_hold_slow
+     - 0 ns at least
+     - 0.137 ns, 1.028 ns
+     - slow Liberty
+     - routed, extracted
+     - make -j 3 flow
+   * - flow_setup_fast, flow_hold_fast
+     - 0 ns at least
+     - 2.740 ns, 0.241 ns
+     - fast Liberty
+     - routed, extracted
+     - make -j 3 flow
+
+The bare cell's SNM at typical is 705 mV hold, 417 mV read and 667 mV write
+(snm bench). The structure's SNM error is judged against it in the same run.
 
 Curves
 ------

@@ -82,7 +82,9 @@ Plan review
        settling bench at ss_cold (schematic): force steps through the cal path
        settle to 0.5 mV in 1.3 to 5.1 us at 0.3 and 1.6 V, and stay 24 to
        98 mV off after 100 us at 0.8 V, inside the dead band (design notes).
-       Open: the comparator-mode make target at ss_cold is not built yet.
+       The comparator-mode make target ran at ss_cold and stopped in its
+       trim, which it takes at the corner's own -40 C and 1.62 V, so the
+       comparator-mode figure at ss_cold stays open (design notes).
    * - R7
      - A low-held input leaks up through its off force TG at ff_hot and fs_hot
        after a sweep that ends at vdd.
@@ -135,7 +137,10 @@ Second review
      - The comparator, trim array and column TGs are to be drawn by a
        klayout.db script, checked in a configuration of kind analog, and
        their extracted netlist simulated in the trim and snm benches.
-     - Open: the drawn core is not built yet and stands in signoff/pending.
+     - The comparator and col_tg are drawn by layout/draw_core.py and pass
+       DRC, LVS and extraction in signoff/sense_amp.toml and
+       signoff/col_tg.toml, and every whole-macro bench of
+       signoff/snm_probe.toml simulates their extracted netlists (CI run).
    * - S2
      - Nine operations were listed for a three-bit op field, so tester and
        circuit could disagree on how the cal row is chosen.
@@ -258,8 +263,12 @@ command's help, and each case was checked against the command's own text.
      - blocks
      - The script draws comparator as one cell that places and routes its
        leaves, and that cell is what the configurations list and extract.
-     - Open: DRC, LVS and trim_step of signoff/sense_amp.toml on the
-       assembled cell.
+     - In the CI run, DRC, LVS and capacitance extraction of the assembled
+       comparator cell passed in signoff/sense_amp.toml, and trim_step on
+       its extracted netlist was met at four corners (at most 1.01 mV,
+       ff_hot). The fs_hot sweep stopped on an ngspice time step in that run.
+       The bench now starts such a transient again, and the fs_hot sweep
+       with that change is recorded in the design notes.
    * - R12
      - In kind analog a bench may name only the listed cells, so the drop
        bench of col_tg could list neither the whole macro nor col_tg with
@@ -267,14 +276,17 @@ command's help, and each case was checked against the command's own text.
      - blocks
      - The drop bench of signoff/col_tg.toml lists col_tg alone and includes
        the schematics of the other blocks itself.
-     - Open: raw_drop of signoff/col_tg.toml at every corner.
+     - signoff/col_tg.toml ended in SIGNOFF PASS in the CI run: raw_drop at
+       125 C at every corner with col_tg extracted, at most 0.48 % of vdd
+       (fs_hot).
    * - R13
      - The circuit fault patched spice/col_tg.spice, which stops mattering
        once the extracted col_tg is what is simulated.
      - blocks
      - The fault moves to pad_tg, which stays a schematic: its force pfet takes
        the true enable on its gate.
-     - The faults check of signoff/snm_probe.toml (raw_drop).
+     - The faults check of signoff/snm_probe.toml (raw_drop), which caught
+       the pad_tg patch in the earlier CI run.
    * - R14
      - The plan's allocations came to 170 CPU minutes for the models
        configuration alone, before the analog configurations, fault reruns,
@@ -283,12 +295,14 @@ command's help, and each case was checked against the command's own text.
      - A budget table counts every run of every configuration and fault
        (about 200 CPU minutes), the configurations run in one pool at eight
        runs, and every run stays under 2.5 GB.
-     - Open: the time of a CI run on a clean clone, and the points that each
-       bench prints.
+     - Every bench prints its time or DC points. Open: the CI run took
+       108 minutes on 8 cores against the 30-minute aim (signoff/pending,
+       ci_time).
    * - R15
      - snm_core keeps 16 fF on each global bus and 10 fF on each column bus,
        and a drawn col_tg that carries those buses adds the same metal again.
      - minor
      - The estimated loads that a drawn layout covers come out of the
        schematic.
-     - Open: LVS of col_tg and the pattern bench at ss_cold.
+     - LVS of col_tg passed in the CI run, and the pattern bench there read 0
+       of 128 bits wrong at every corner with the extracted col_tg.

@@ -37,58 +37,56 @@ doc/datasheet.rst.
 
 ## Results
 
-Figures from one run of `bash .ci/run` on a clean clone (`signoff run
-signoff/snm_probe.toml`), all on the schematic: no block is drawn yet. That run
-ended in SIGNOFF FAIL, because function_corners was not yet on the list of open
-items and its tt run was killed for want of memory; since then the pattern
-bench runs each pattern in a process of its own and signoff runs six runs at
-once. The tt figure of function_corners is from the same bench run alone with
-`signoff sim` at tt before that change, and the run took 80 minutes against the
-30-minute aim. The sampler's complementary top-plate reset came after that run.
-The function_corners figures are from `signoff sim` of the pattern bench at each
-corner after it, and the comparator figures that it moves were run again at tt
-and ss_cold (trimsweep also at the other three corners); doc/design_notes.rst
-gives them before and after. "Typical" is tt, 1.8 V, 27 C; "worst" is the worst over the five corners
-of the limits file (tt, ss_cold, ff_hot, sf_cold, fs_hot), and over the mismatch
-seeds where the row draws them. Error and offset figures are magnitudes.
+The figures come from one run of `bash .ci/run` on a clean clone (`make
+check`, three configurations of signoff at once), with the exceptions named
+in the run column. Every whole-macro bench simulates the extracted comparator
+and col_tg with the other blocks as schematics ("extracted core"). The
+comparator benches simulate the extracted comparator alone. "Typical" is tt,
+1.8 V, 27 C. "Worst" is the worst over the five corners of the limits file
+(tt, ss_cold, ff_hot, sf_cold, fs_hot), and over the mismatch seeds where the
+row draws them. Error and offset figures are magnitudes.
 
-| row | limit | typical | worst (corner) | bench |
-|---|---|---|---|---|
-| snm_read_error | 5 % at most | 0.006 % | 0.20 % (fs_hot) | snm |
-| snm_hold_error | 5 % at most | 0.027 % | 0.16 % (fs_hot) | snm |
-| snm_write_error | 5 % at most | 0.61 % | 2.72 % (fs_hot) | snm |
-| snm_*_error_2pct (stretch) | 2 % at most | as above | write misses: 2.54 % (ff_hot), 2.72 % (fs_hot) | snm |
-| raw_drop, at 125 C | 1 % of vdd at most | 0.044 % | 0.48 % (fs_hot) | drop |
-| offset_trimmed, 27 C and 1.8 V, 8 seeds | 2 mV at most | 0.72 mV | 0.72 mV (tt); 0.68 mV at ss_cold; the other corners not re-run | trim |
-| offset_held, -40 and 125 C by 1.62 and 1.98 V, 4 seeds | 5 mV at most | 2.94 mV | 2.97 mV (ss_cold, -40 C, 1.62 V); the other corners not re-run | trim |
-| offset_untrimmed (reported), 8 seeds | none | 9.51 mV | 9.51 mV (tt); 8.70 mV at ss_cold; the other corners not re-run | trim |
-| trim_range_positive | 30 mV at least | 66.0 mV | 51.4 mV (sf_cold) | trimsweep |
-| trim_range_negative | 30 mV at least | 66.1 mV | 50.7 mV (ss_cold) | trimsweep |
-| trim_step | 2 mV at most | 0.82 mV | 1.88 mV (ss_cold) | trimsweep |
-| trim_monotonic | 0 at most | 0 | 0 | trimsweep |
-| input_noise (estimate from .noise and kT/C) | 1 mV rms at most | 0.48 mV | 0.42 mV at ss_cold; the other corners not re-run (0.59 mV at ff_hot before) | noise |
-| supply_current, 10 MHz decisions | 50 uA at most | 17.9 uA | typical only | current |
-| function_typical (measure.read_error_pct) | 5 % at most | 0.083 % (66 decisions) | typical only | measure |
-| function_corners (pattern.bit_errors) | 0 at most | 0 bits | 0 bits at every corner | pattern |
-| logic_bench (failures) | 0 at most | 0 | no corners | logic_tb |
-| logic_reset (unknowns after reset) | 0 at most | 0 | no corners | logic_tb |
-| model_agreement | 1 point at most | 0.072 points (`signoff sim` at tt: model 0.091 %, transistors 0.019 % on read) | typical only | model |
-| flow_violations, flow_setup_*, flow_hold_* | 0, or 0 ns slack at least | 0 violations; setup 0.137 ns slow, 2.740 ns fast; hold 1.028 ns slow, 0.241 ns fast (routed, extracted, `signoff sim` of the flow bench) | slow and fast Liberty corners | flow |
+| row | limit | typical | worst (corner) | source | run |
+|---|---|---|---|---|---|
+| snm_read_error | 5 % at most | 0.019 % | 0.086 % (ff_hot) | extracted core | CI, snm |
+| snm_hold_error | 5 % at most | 0.027 % | 0.111 % (fs_hot) | extracted core | CI, snm |
+| snm_write_error | 5 % at most | 0.163 % | 1.48 % (ff_hot) | extracted core | CI, snm |
+| snm_*_error_2pct (stretch) | 2 % at most | as above | as above, met | extracted core | CI, snm |
+| raw_drop, at 125 C | 1 % of vdd at most | 0.044 % | 0.48 % (fs_hot) | extracted core | CI, drop of snm_probe.toml and of col_tg.toml |
+| offset_trimmed, 27 C and 1.8 V, 8 seeds | 2 mV at most | 0.61 mV | 0.72 mV (sf_cold) | extracted comparator | CI, trim |
+| offset_held, -40 and 125 C by 1.62 and 1.98 V, 4 seeds | 5 mV at most | 3.93 mV (-40 C, 1.62 V) | 4.16 mV (fs_hot, 125 C, 1.98 V) | extracted comparator | CI, trim |
+| offset_untrimmed (reported), 8 seeds | none | 12.4 mV | 13.0 mV (ff_hot) | extracted comparator | CI, trim |
+| trim_range_positive | 30 mV at least | 64.6 mV | 50.5 mV (sf_cold) | extracted comparator | CI, trimsweep; fs_hot from `signoff sim` |
+| trim_range_negative | 30 mV at least | 65.8 mV | 49.5 mV (ss_cold) | extracted comparator | CI, trimsweep; fs_hot from `signoff sim` |
+| trim_step | 2 mV at most | 0.77 mV | 1.01 mV (ff_hot) | extracted comparator | CI, trimsweep; fs_hot from `signoff sim` |
+| trim_monotonic | 0 at most | 0 | 0 | extracted comparator | CI, trimsweep; fs_hot from `signoff sim` |
+| input_noise (.noise and kT/C) | 1 mV rms at most | 0.49 mV | 0.64 mV (ff_hot) | extracted comparator | CI, noise |
+| supply_current, 10 MHz decisions | 50 uA at most | 23.0 uA | typical only | extracted core | CI, current |
+| model_agreement | 1 point at most | 0.072 points (model 0.091 %, transistors 0.019 % on read) | typical only | model against extracted core | CI, model |
+| function_typical (measure.read_error_pct) | 5 % at most | 0.091 % (58 decisions) | typical only | extracted core | CI, measure |
+| function_corners (pattern.bit_errors) | 0 at most | 0 of 128 bits | 0 bits at every corner | extracted core | CI, pattern |
+| logic_bench (failures) | 0 at most | 0 | no corners | RTL in Icarus | CI, logic_tb |
+| logic_reset (unknowns after reset) | 0 at most | 0 | no corners | RTL in Icarus | CI, logic_tb |
+| flow_violations | 0 at most | 0 | own corners | routed probe_ctrl | `make -j 3 flow` |
+| flow_setup_slow, flow_hold_slow | 0 ns at least | 0.137 ns, 1.028 ns | slow Liberty | routed probe_ctrl, extracted | `make -j 3 flow` |
+| flow_setup_fast, flow_hold_fast | 0 ns at least | 2.740 ns, 0.241 ns | fast Liberty | routed probe_ctrl, extracted | `make -j 3 flow` |
 
-Rows that are not met or not built stand in signoff/pending with their reason.
+That CI run took 108 minutes on 8 cores, against the 30-minute aim of the
+specification (signoff/pending, ci_time), and ended in SIGNOFF FAIL on two
+benches, both since mended and run again outside CI. The flow bench stopped
+because the stock flow inherited the project's make job flags, and the
+trimsweep bench stopped at fs_hot on an ngspice time step. The flow figures are
+from `make -j 3 flow` after the fix, and the fs_hot figures of the trimsweep
+rows from `signoff sim signoff/sense_amp.toml trimsweep --corner fs_hot`
+(design notes). col_tg.toml ended in SIGNOFF PASS, and the faults check of
+snm_probe.toml caught all three planted faults. A whole CI run of this
+revision is still to be made.
 
-col_tg is drawn (doc/layout.rst). `signoff run signoff/col_tg.toml` holds
-raw_drop on the whole macro with col_tg extracted and the other blocks as
-schematics, and ended in SIGNOFF PASS in 7 minutes (two runs at once): worst
-0.234 % at fs_hot, at 125 C, extracted. The comparator is drawn too, and
-`signoff run -j 2 signoff/sense_amp.toml` ended in SIGNOFF PASS in 26 minutes:
-trim_step at most 1.04 mV (ff_hot) on the extracted comparator, 0.78 mV at tt.
-Its trimsweep and trim figures on the extracted netlist are in doc/layout.rst.
-The whole-macro benches of snm_probe.toml still simulate both cells'
-schematics.
-
-The bare cell's SNM at typical (the snm bench) is 705 mV hold, 417 mV read
-and 667 mV write.
+Rows that are not met, and parts of the specification not built, stand in
+signoff/pending with their reason. The bare cell's SNM at typical (snm bench)
+is 705 mV hold, 417 mV read and 667 mV write. The datasheet, doc/datasheet.rst,
+gives the same figures with the tester's procedure, the comparator-mode
+records, the error model and the plots.
 
 ## Sign-off
 
