@@ -311,7 +311,7 @@ seeds. Errors and offsets are magnitudes.
    * - trim_monotonic
      - 0 at most
      - 0
-     - 0
+     - 1 at fs_hot, not met (signoff/pending)
      - extracted comparator
      - CI, trimsweep (fs_hot by signoff sim)
    * - input_noise
@@ -386,7 +386,10 @@ Curves
 
    Trip point of the extracted comparator at every signed trim code and the
    step from the code below, at each corner. Made by plots/trimsweep.py from the
-   trimsweep runs of ``signoff run signoff/sense_amp.toml`` (extracted).
+   trimsweep runs of signoff/sense_amp.toml in the CI run, and at fs_hot from
+   ``signoff sim`` of the same bench after its restart fix (extracted). The
+   wrong-way step at code -41 at fs_hot is where that run restarted its
+   transient (design notes).
 
 .. figure:: core.png
 

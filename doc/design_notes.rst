@@ -912,3 +912,23 @@ flow's own make joined the job server and ran its steps in parallel. ``make
 with the figures of the earlier run once benches/flow.py left those variables
 out of the flow's environment (0 violations, setup 0.137 and 2.740 ns, hold
 1.028 and 0.241 ns at slow and fast).
+
+Trim sweep at fs_hot after a restart of the transient (open)
+------------------------------------------------------------
+
+In the CI run the trimsweep bench at fs_hot stopped in both configurations
+with the transient of the extracted comparator at 165.302 us, short of its
+next stop by 0.9 ns, so ngspice had given up on its time step there. The
+bench now starts the transient again from the operating point and measures
+that code again. With that change ``signoff sim signoff/sense_amp.toml
+trimsweep --corner fs_hot`` restarted once and finished in 34 minutes
+(1,825 decisions, 200 codes bracketed): range 72.6 and 71.8 mV, step at most
+0.96 mV, and one wrong-way step of 0.13 mV from code -41 to -42. Codes -40 to
+-43 bisected one at a time in a fresh session at fs_hot (13 decisions each,
+upwards and downwards) gave -29.12, -29.74, -30.31 and -30.93 mV, so the
+array is monotonic there. The sweep's values from code -34 to -41 lie 0.6 to
+0.7 mV below the fresh session's, and from -42 on they agree with them, so the
+wrong-way step sits where the restart put the comparator back into its
+state at the operating point. A slow node of the comparator that drifts over
+the first hundred microseconds at 125 C is suspected. Which node it is has not
+been run, so trim_monotonic at fs_hot stands in signoff/pending.

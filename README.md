@@ -59,7 +59,7 @@ row draws them. Error and offset figures are magnitudes.
 | trim_range_positive | 30 mV at least | 64.6 mV | 50.5 mV (sf_cold) | extracted comparator | CI, trimsweep; fs_hot from `signoff sim` |
 | trim_range_negative | 30 mV at least | 65.8 mV | 49.5 mV (ss_cold) | extracted comparator | CI, trimsweep; fs_hot from `signoff sim` |
 | trim_step | 2 mV at most | 0.77 mV | 1.01 mV (ff_hot) | extracted comparator | CI, trimsweep; fs_hot from `signoff sim` |
-| trim_monotonic | 0 at most | 0 | 0 | extracted comparator | CI, trimsweep; fs_hot from `signoff sim` |
+| trim_monotonic | 0 at most | 0 | 1 at fs_hot, not met (signoff/pending) | extracted comparator | CI, trimsweep; fs_hot from `signoff sim` |
 | input_noise (.noise and kT/C) | 1 mV rms at most | 0.49 mV | 0.64 mV (ff_hot) | extracted comparator | CI, noise |
 | supply_current, 10 MHz decisions | 50 uA at most | 23.0 uA | typical only | extracted core | CI, current |
 | model_agreement | 1 point at most | 0.072 points (model 0.091 %, transistors 0.019 % on read) | typical only | model against extracted core | CI, model |
@@ -77,8 +77,9 @@ benches, both since mended and run again outside CI. The flow bench stopped
 because the stock flow inherited the project's make job flags, and the
 trimsweep bench stopped at fs_hot on an ngspice time step. The flow figures are
 from `make -j 3 flow` after the fix, and the fs_hot figures of the trimsweep
-rows from `signoff sim signoff/sense_amp.toml trimsweep --corner fs_hot`
-(design notes). col_tg.toml ended in SIGNOFF PASS, and the faults check of
+rows from `signoff sim signoff/sense_amp.toml trimsweep --corner fs_hot`,
+where the bench restarted its transient once and read one wrong-way step at
+the restart, so trim_monotonic stays open (design notes). col_tg.toml ended in SIGNOFF PASS, and the faults check of
 snm_probe.toml caught all three planted faults. A whole CI run of this
 revision is still to be made.
 
