@@ -20,7 +20,7 @@ OUT_LOAD = 20e-15
 CLOCK_HALF = 50e-9
 CONFIG_EDGES = 4
 # pins that reach only the adc bridges into probe_ctrl's co-simulation
-LOGIC_PINS = PINS[16:]
+LOGIC_PINS = PINS[PINS.index("rst_n"):]
 
 
 def project_cells(root):
