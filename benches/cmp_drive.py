@@ -10,19 +10,11 @@ sys.path.insert(0, str(ROOT))
 
 from snmtester.ngspice import Schedule, Session, SimulationError  # noqa: E402
 
-sys.path.insert(0, str(ROOT / "benches"))
-
-from cmp_measure import regeneration_split  # noqa: E402
-
 HALF = 50e-9
 EDGE = 1e-9
 READ_BEFORE_FALL = 1e-9
 TRIMS = ("trim_sign", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
 CELLS = ("cmp_bias", "cmp_sampler", "cmp_latch", "cmp_trim", "cmp_sr", "cmp_phase")
-
-# the split is read where the latch outputs' common mode has fallen to this share of vdd, early
-# enough that it still grows smoothly with the input over a few mV
-SPLIT_LEVEL = 0.9
 
 # the project's reltol of 1e-4 moved the trip point of single codes by up to 0.2 mV; 6e-5 stays
 # within 0.02 mV of 3e-5 and costs a fifth less time
@@ -74,7 +66,7 @@ def deck(header):
     lines += [f"v{pin} {pin} 0 dc 0 external" for pin in TRIMS]
     lines += ["xdut vdd 0 clk inp inn " + " ".join(TRIMS) + " out comparator",
               "cout out 0 20f",
-              ".save v(out) v(xdut.outp) v(xdut.outm)",
+              ".save v(out)",
               ".end"]
     return "\n".join(lines) + "\n"
 
@@ -145,20 +137,14 @@ class Comparator:
         self.session.restart(temp)
         self.levels(vdd, self.code, self.input)
 
-    def decide(self, split=False):
-        """One decision on the input applied in the last track phase: out just before clk falls,
-        and with split the latch's regeneration split in volts."""
+    def decide(self):
+        """One decision on the input applied in the last track phase: True where out is high just
+        before clk falls."""
         session = self.session
-        start = session.time
         session.set("vclk", self.vdd, EDGE)
         session.advance(HALF - READ_BEFORE_FALL)
-        high = session.voltage("out") > self.vdd / 2
         self.decisions += 1
-        if not split:
-            return high, None
-        value = regeneration_split(session.vector("time"), session.vector("v(xdut.outp)"),
-                                   session.vector("v(xdut.outm)"), SPLIT_LEVEL * self.vdd, start, session.time)
-        return high, value
+        return session.voltage("out") > self.vdd / 2
 
     def track(self, difference=None, code=None):
         """Clock low and the next input applied, up to the next rising edge."""
@@ -179,7 +165,7 @@ class Comparator:
             self.track((low + high) / 2)
         for _ in range(steps):
             middle = self.input
-            above, _ = self.decide()
+            above = self.decide()
             if above:
                 high = middle
             else:

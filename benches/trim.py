@@ -30,7 +30,7 @@ def search_decision(comparator, code):
     """One decision with inp and inn both at vdd/2 and the code in place a whole track phase
     before it. The transient holds no noise, so more decisions at a code repeat the first."""
     comparator.track(0.0, code)
-    high, _ = comparator.decide()
+    high = comparator.decide()
     return float(high)
 
 

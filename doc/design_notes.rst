@@ -913,8 +913,8 @@ with the figures of the earlier run once benches/flow.py left those variables
 out of the flow's environment (0 violations, setup 0.137 and 2.740 ns, hold
 1.028 and 0.241 ns at slow and fast).
 
-Trim sweep at fs_hot after a restart of the transient (open)
-------------------------------------------------------------
+Trim sweep at fs_hot after a restart of the transient
+-----------------------------------------------------
 
 In the CI run the trimsweep bench at fs_hot stopped in both configurations
 with the transient of the extracted comparator at 165.302 us, short of its
@@ -926,9 +926,25 @@ trimsweep --corner fs_hot`` restarted once and finished in 34 minutes
 0.96 mV, and one wrong-way step of 0.13 mV from code -41 to -42. Codes -40 to
 -43 bisected one at a time in a fresh session at fs_hot (13 decisions each,
 upwards and downwards) gave -29.12, -29.74, -30.31 and -30.93 mV, so the
-array is monotonic there. The sweep's values from code -34 to -41 lie 0.6 to
-0.7 mV below the fresh session's, and from -42 on they agree with them, so the
-wrong-way step sits where the restart put the comparator back into its
-state at the operating point. A slow node of the comparator that drifts over
-the first hundred microseconds at 125 C is suspected. Which node it is has not
-been run, so trim_monotonic at fs_hot stands in signoff/pending.
+array is monotonic there, while the sweep's values from code -34 to -41 lay
+0.6 to 0.7 mV below them.
+
+A slow node of the comparator was suspected first. Fresh bisections of nine
+codes at fs_hot (12 decisions each, one session a code, the extracted netlist
+of that run) showed otherwise. Codes 0, 20, 60, 100, 127, -60 and -100 agreed
+with the sweep within 0.014 mV, and codes -10 and -25 lay 0.33 and 0.56 mV
+above it, so the error did not grow with time since the start. A second set
+of short runs read codes -60 to 30 both ways in one session: bisected, and
+then read through the split curve of code 0 from 0.3 mV either side. The
+reading lay off the bisection by -0.32, -0.64, -0.78 and -0.92 mV at codes
+-10, -30, -45 and -60 and by +0.24 and +0.64 mV at codes 10 and 30, whichever
+side it started from. The split's zero moves off the trip point in
+proportion to the trim load, as it did at ss_cold, and a read code next to a
+bracketed one makes a step that is off by that much. At fs_hot the sweep's values
+from code -42 on agree with the bisections, as bracketed codes do, and the
+ones before it carry the reading's error, so the step between them ran the
+wrong way. Which codes the sweep bracketed was not logged.
+
+The sweep no longer reads the split. Every code is bracketed by decisions
+from the offset that the three steps below it predict, with a walk that
+starts at 0.05 mV and doubles, and halvings down to 0.05 mV.

@@ -13,101 +13,12 @@ import trimsweep  # noqa: E402
 from cmp_drive import SimulationError, code_pins, environment  # noqa: E402
 from cmp_measure import (  # noqa: E402
     BOLTZMANN,
-    SplitCurve,
     input_noise,
-    regeneration_split,
     sinc_weighted_power,
     sweep_figures,
 )
 
 VDD = 1.8
-
-
-def latch_outputs(imbalance, start=0.0, points=2001):
-    # both outputs fall from vdd; the split grows by 50 V/s per volt of imbalance
-    time = numpy.linspace(start, start + 10e-9, points)
-    common = VDD - 0.1e9 * (time - start)
-    split = imbalance * 50.0 * (time - start) / 1e-9
-    return time, common + split / 2, common - split / 2
-
-
-def test_split_is_read_where_the_common_mode_crosses():
-    time, outp, outm = latch_outputs(0.002)
-    # the common mode reaches 0.8 vdd after 3.6 ns, when the split is 0.002 * 50 * 3.6
-    assert regeneration_split(time, outp, outm, 0.8 * VDD, 0, 10e-9) == pytest.approx(0.36, rel=1e-6)
-
-
-def test_split_changes_sign_with_the_outputs():
-    time, outp, outm = latch_outputs(0.002)
-    assert regeneration_split(time, outm, outp, 0.8 * VDD, 0, 10e-9) == pytest.approx(-0.36, rel=1e-6)
-
-
-def test_split_only_looks_inside_its_window():
-    first = latch_outputs(0.001)
-    second = latch_outputs(-0.003, start=20e-9)
-    time = numpy.concatenate([first[0], second[0]])
-    outp = numpy.concatenate([first[1], second[1]])
-    outm = numpy.concatenate([first[2], second[2]])
-    assert regeneration_split(time, outp, outm, 0.8 * VDD, 15e-9, 40e-9) == pytest.approx(-0.54, rel=1e-6)
-
-
-def test_split_without_a_crossing_fails():
-    time, outp, outm = latch_outputs(0.002)
-    with pytest.raises(ValueError, match="does not fall"):
-        regeneration_split(time, outp, outm, 0.1 * VDD, 0, 10e-9)
-
-
-def test_split_with_garbled_vectors_fails():
-    time, outp, outm = latch_outputs(0.002)
-    with pytest.raises(ValueError):
-        regeneration_split(time, outp[:-5], outm, 0.8 * VDD, 0, 10e-9)
-
-
-def curve_points(scale=1e-4):
-    distances = [sign * d for d in trimsweep.CURVE for sign in (-1, 1)]
-    return distances, [0.1 * math.asinh(d / scale) for d in distances]
-
-
-@pytest.mark.parametrize("distance", [-1.3e-3, -0.07e-3, 0.0, 0.25e-3, 1.1e-3])
-def test_split_curve_reads_back_the_distance(distance):
-    curve = SplitCurve(*curve_points())
-    # straight pieces between the points of a curved response miss by a few percent
-    assert curve.distance(0.1 * math.asinh(distance / 1e-4)) == pytest.approx(distance, rel=0.1, abs=2e-6)
-
-
-def test_split_curve_takes_its_points_in_any_order():
-    distances, splits = curve_points()
-    forward = SplitCurve(distances, splits)
-    backward = SplitCurve(distances[::-1], splits[::-1])
-    assert forward.distance(0.123) == backward.distance(0.123)
-
-
-def test_split_curve_extends_past_its_ends():
-    curve = SplitCurve([-2e-3, -1e-3, 1e-3, 2e-3], [-0.2, -0.1, 0.1, 0.2])
-    assert curve.distance(0.3) == pytest.approx(3e-3)
-    assert curve.distance(-0.3) == pytest.approx(-3e-3)
-
-
-def test_split_curve_that_falls_fails():
-    with pytest.raises(ValueError, match="does not rise"):
-        SplitCurve([-2e-3, -1e-3, 1e-3, 2e-3], [0.2, 0.1, -0.1, -0.2])
-
-
-def test_split_curve_pools_a_fold_near_the_trip_point():
-    # the two middle splits came out in the wrong order and are pooled at their mean
-    curve = SplitCurve([-2e-3, -1e-3, -0.1e-3, 0.1e-3, 1e-3, 2e-3], [-0.2, -0.1, 0.01, -0.01, 0.1, 0.2])
-    assert curve.distance(0.0) == pytest.approx(0.0, abs=1e-9)
-    assert curve.distance(0.15) == pytest.approx(1.5e-3)
-
-
-def test_split_curve_with_too_little_left_fails():
-    with pytest.raises(ValueError, match="fewer than four"):
-        SplitCurve([-2e-3, -1e-3, 1e-3, 2e-3], [-0.2, 0.1, -0.1, 0.2])
-
-
-def test_split_curve_needs_points():
-    with pytest.raises(ValueError):
-        SplitCurve([-1e-3, 1e-3], [-0.1, 0.1])
 
 
 def linear_offsets(unit=0.5e-3, zero=1e-3):
@@ -233,7 +144,7 @@ class FakeComparator:
 
     def decide(self):
         self.decisions += 1
-        return self.code < self.crossing, None
+        return self.code < self.crossing
 
     def track(self, difference=None, code=None):
         if code is not None:
@@ -299,18 +210,21 @@ def test_leaf_netlist_gets_the_comparator_level(run_folder, monkeypatch):
 
 
 class LatchModel:
-    """A comparator whose split grows with the distance from its trip point, with a gain that
-    rises with the trim load, as the drawn latch's does at ss_cold; with bias, the split's zero
-    also moves off the trip point by bias(code) volts, as it does at the drawn latch's largest
-    codes."""
+    """A comparator whose trip point rises by unit a code, with a jump of dnl at every
+    32nd code where the segments take over from the binary bits. Near its trip point a decision
+    follows the one before, by up to memory volts either way."""
 
-    def __init__(self, unit, gain_per_code, zero=1e-3, bias=None):
-        self.unit, self.gain_per_code, self.zero = unit, gain_per_code, zero
-        self.bias = bias or (lambda code: 0.0)
-        self.input, self.code, self.decisions = 0.0, 0, 0
+    def __init__(self, unit, dnl=0.0, zero=1e-3, memory=0.0, wrong_way=None):
+        self.unit, self.dnl, self.zero, self.memory = unit, dnl, zero, memory
+        self.wrong_way = wrong_way
+        self.input, self.code, self.decisions, self.last = 0.0, 0, 0, False
 
     def trip_point(self, code):
-        return self.zero + self.unit * code
+        point = self.zero + self.unit * code + self.dnl * int(code / 32)
+        if self.wrong_way is not None and code >= self.wrong_way:
+            # the step into wrong_way falls by a fifth of a unit
+            point -= 1.2 * self.unit
+        return point
 
     def track(self, difference=None, code=None):
         if difference is not None:
@@ -318,11 +232,11 @@ class LatchModel:
         if code is not None:
             self.code = code
 
-    def decide(self, split=False):
+    def decide(self):
         self.decisions += 1
-        distance = self.input - self.trip_point(self.code)
-        gain = 1 + self.gain_per_code * abs(self.code)
-        return distance > 0, 0.1 * math.asinh(gain * (distance - self.bias(self.code)) / 1e-4)
+        pull = self.memory if self.last else -self.memory
+        self.last = self.input - self.trip_point(self.code) + pull > 0
+        return self.last
 
     def offset(self, low, high, steps):
         for _ in range(steps):
@@ -334,106 +248,64 @@ class LatchModel:
         return (low + high) / 2
 
 
-@pytest.mark.parametrize("unit, gain_per_code", [(0.24e-3, 2 / 127), (0.6e-3, 2 / 127), (0.24e-3, -0.6 / 127)])
-def test_sweep_reads_every_code_as_the_latch_gain_moves(unit, gain_per_code):
-    model = LatchModel(unit, gain_per_code)
-    offsets, _ = trimsweep.sweep(model)
-    errors = [abs(offsets[code] - model.trip_point(code)) for code in offsets]
-    assert max(errors) < 0.08e-3
+def sweep_errors(model, offsets):
+    return [abs(offsets[code] - model.trip_point(code)) for code in range(-127, 128)]
+
+
+@pytest.mark.parametrize("unit, dnl", [(0.24e-3, 0.0), (0.6e-3, 0.0), (0.24e-3, 0.3e-3), (0.6e-3, -0.4e-3)])
+def test_sweep_brackets_every_code(unit, dnl):
+    model = LatchModel(unit, dnl)
+    offsets = trimsweep.sweep(model)
+    assert max(sweep_errors(model, offsets)) <= trimsweep.FINE / 2 * 1.001
     assert sweep_figures(offsets)["nonmonotonic_steps"] == 0
-    assert model.decisions < 3 * 255
+    assert model.decisions < 5 * 255
 
 
-def rough_bias(code):
-    # zero up to code 100, then 0.3 mV either way from code to code, over the 0.24 mV unit
-    return 0.3e-3 * (-1) ** code if abs(code) > 100 else 0.0
+def test_sweep_step_is_the_unit():
+    model = LatchModel(0.5e-3)
+    offsets = trimsweep.sweep(model)
+    assert sweep_figures(offsets)["step_max_mv"] == pytest.approx(0.5, abs=0.05)
+    assert sweep_figures(offsets)["range_positive_mv"] == pytest.approx(63.5, abs=0.05)
 
 
-def test_sweep_brackets_the_codes_whose_split_is_off():
-    model = LatchModel(0.24e-3, 2 / 127, bias=rough_bias)
-    offsets, bracketed = trimsweep.sweep(model)
-    figures = sweep_figures(offsets)
-    assert figures["nonmonotonic_steps"] == 0
-    assert figures["step_max_mv"] == pytest.approx(0.24, abs=0.1)
-    assert any(abs(code) > 100 for code in bracketed)
-    assert model.decisions < 4 * 255
+@pytest.mark.parametrize("code", [40, -40])
+def test_sweep_finds_a_wrong_way_step(code):
+    model = LatchModel(0.24e-3, wrong_way=code)
+    offsets = trimsweep.sweep(model)
+    assert sweep_figures(offsets)["nonmonotonic_steps"] == 1
 
 
-def far_bias(code):
-    # the split's zero 10 mV off the trip point above code 110, so a reading lands far away
-    return 10e-3 if abs(code) > 110 else 0.0
-
-
-def test_sweep_brackets_from_the_prediction_where_a_reading_lands_far():
-    model = LatchModel(0.24e-3, 2 / 127, bias=far_bias)
-    offsets, bracketed = trimsweep.sweep(model)
-    errors = [abs(offsets[code] - model.trip_point(code)) for code in offsets]
-    assert max(errors) < 0.08e-3
+def test_sweep_with_a_decision_that_remembers_the_one_before():
+    # 20 uV of memory either way, as the drawn latch shows near its trip point
+    model = LatchModel(0.24e-3, 0.3e-3, memory=20e-6)
+    offsets = trimsweep.sweep(model)
+    assert max(sweep_errors(model, offsets)) < trimsweep.FINE / 2 + 20e-6
     assert sweep_figures(offsets)["nonmonotonic_steps"] == 0
-    assert all(abs(code) > 110 or abs(code) == 1 for code in bracketed)
-    assert len(bracketed) >= 2 * 17
-
-
-def creeping_bias(code):
-    # the split's zero creeps off by 0.2 mV a code from code 115 to 120, then drops back, so
-    # each step up to 120 looks plausible and the step to 121 runs the wrong way
-    return 0.2e-3 * (abs(code) - 114) if 115 <= abs(code) <= 120 else 0.0
-
-
-def test_sweep_brackets_back_down_from_a_wrong_way_step():
-    model = LatchModel(0.24e-3, 0.0, bias=creeping_bias)
-    offsets, bracketed = trimsweep.sweep(model)
-    errors = [abs(offsets[code] - model.trip_point(code)) for code in offsets]
-    assert max(errors) < 0.08e-3
-    assert sweep_figures(offsets)["nonmonotonic_steps"] == 0
-    assert {120, -120} <= set(bracketed)
 
 
 def test_bracket_walks_far_from_its_start():
-    model = LatchModel(0.24e-3, 0.0)
-    model.code = 20
-    found = trimsweep.bracket(model, 20, model.trip_point(20) - 12e-3)
-    assert found == pytest.approx(model.trip_point(20), abs=0.05e-3)
-    found = trimsweep.bracket(model, -20, model.trip_point(-20) + 12e-3)
-    assert found == pytest.approx(model.trip_point(-20), abs=0.05e-3)
-
-
-def test_sweep_without_brackets_misses_a_rough_split():
-    # the same latch read through its split alone: the check of each step is what catches it
-    model = LatchModel(0.24e-3, 2 / 127, bias=rough_bias)
-    original = trimsweep.odd_step
-    try:
-        trimsweep.odd_step = lambda step, steps: False
-        offsets, bracketed = trimsweep.sweep(model)
-    finally:
-        trimsweep.odd_step = original
-    assert sweep_figures(offsets)["nonmonotonic_steps"] > 0
-
-
-@pytest.mark.parametrize("step, steps, odd", [
-    (0.5e-3, [0.5e-3, 0.5e-3], False),
-    (-0.1e-3, [0.5e-3, 0.5e-3], True),
-    (1.2e-3, [0.5e-3, 0.5e-3], True),
-    (0.2e-3, [0.5e-3, 0.5e-3], True),
-    (0.5e-3, [], True),
-])
-def test_odd_step(step, steps, odd):
-    assert trimsweep.odd_step(step, steps) is odd
+    model = LatchModel(0.24e-3)
+    found = trimsweep.bracket(model, 20, model.trip_point(20) - 10e-3)
+    assert found == pytest.approx(model.trip_point(20), abs=0.03e-3)
+    found = trimsweep.bracket(model, -20, model.trip_point(-20) + 10e-3)
+    assert found == pytest.approx(model.trip_point(-20), abs=0.03e-3)
 
 
 def test_bracket_fails_where_the_decision_never_flips():
     class Stuck(LatchModel):
-        def decide(self, split=False):
+        def decide(self):
             self.decisions += 1
-            return True, 0.0
+            return True
     with pytest.raises(RuntimeError, match="did not flip"):
-        trimsweep.bracket(Stuck(0.24e-3, 0.0), 5, 0.0)
+        trimsweep.bracket(Stuck(0.24e-3), 5, 0.0)
 
 
-def test_sweep_step_is_the_unit():
-    model = LatchModel(0.5e-3, gain_per_code=0.0)
-    offsets, _ = trimsweep.sweep(model)
-    assert sweep_figures(offsets)["step_max_mv"] == pytest.approx(0.5, abs=0.03)
+def test_prediction_steps_on_by_the_mean_step():
+    offsets = {0: 0.0, 1: 1e-3, 2: 2e-3, 3: 3.5e-3}
+    assert trimsweep.prediction(offsets, 1, 4) == pytest.approx(3.5e-3 + 3.5e-3 / 3)
+    offsets = {0: 0.0, -1: -1e-3}
+    assert trimsweep.prediction(offsets, -1, 2) == pytest.approx(-2e-3)
+    assert trimsweep.prediction({0: 0.4e-3}, 1, 1) == pytest.approx(0.4e-3)
 
 
 class StoppingLatch(LatchModel):
@@ -459,15 +331,14 @@ class StoppingLatch(LatchModel):
 
 @pytest.mark.parametrize("stop_at", [40, 300])
 def test_sweep_measures_a_code_again_after_the_transient_stops(stop_at):
-    model = StoppingLatch(stop_at, 0.24e-3, 2 / 127, bias=creeping_bias)
-    offsets, _ = trimsweep.sweep(model, model.recover)
+    model = StoppingLatch(stop_at, 0.24e-3, 0.3e-3)
+    offsets = trimsweep.sweep(model, model.recover)
     assert model.recoveries == 1
-    errors = [abs(offsets[code] - model.trip_point(code)) for code in offsets]
-    assert max(errors) < 0.08e-3
+    assert max(sweep_errors(model, offsets)) <= trimsweep.FINE / 2 * 1.001
     assert len(offsets) == 255
 
 
 def test_sweep_without_recovery_fails_where_the_transient_stops():
-    model = StoppingLatch(40, 0.24e-3, 2 / 127)
+    model = StoppingLatch(40, 0.24e-3)
     with pytest.raises(SimulationError):
         trimsweep.sweep(model)
