@@ -948,3 +948,51 @@ wrong way. Which codes the sweep bracketed was not logged.
 The sweep no longer reads the split. Every code is bracketed by decisions
 from the offset that the three steps below it predict, with a walk that
 starts at 0.05 mV and doubles, and halvings down to 0.05 mV.
+The sweep was run once at each corner with ``signoff sim
+signoff/snm_probe.toml trimsweep`` on the extracted comparator, with up to
+nine simulations sharing the 8 cores. No run restarted its transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - range up, down (mV)
+     - largest step (mV)
+     - wrong-way steps
+     - decisions
+     - minutes
+   * - tt
+     - 64.6, 65.3
+     - 0.80
+     - 0
+     - 655
+     - 15.5
+   * - ss_cold
+     - 65.0, 49.6
+     - 1.06
+     - 0
+     - 747
+     - 18.7
+   * - ff_hot
+     - 85.5, 86.0
+     - 1.03
+     - 0
+     - 757
+     - 16.8
+   * - sf_cold
+     - 50.4, 50.4
+     - 0.62
+     - 0
+     - 753
+     - 19.1
+   * - fs_hot
+     - 72.6, 71.8
+     - 0.99
+     - 0
+     - 703
+     - 15.4
+
+The sweep with split readings had taken 318 to 1,825 decisions a corner in
+the CI run and the fs_hot run above. A decision still costs about 350 time
+points, so a sweep stays far over the 2 minutes of the architecture's budget
+table.

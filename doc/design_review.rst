@@ -56,8 +56,11 @@ Plan review
        seeds. The 3-sigma seed set (the 8 seeds with the kit's mismatch at
        three times, schematic) needs codes up to 44 of 127 at tt and ss_cold,
        26 mV inside the weakest range, and is held to 6.5 mV at -40 C and
-       1.62 V (design notes). Open: the 4 mV sigma, since 8 seeds give about
-       4.2 mV on the extracted comparator.
+       1.62 V (design notes). The input pair was kept at 10/0.35, about
+       4.2 mV sigma over 8 seeds on the extracted comparator, over the 4 mV of
+       the fix, because the three-sigma run shows the trim range covering the
+       offset with 26 mV to spare. That held 6.5 mV is a record outside the
+       offset_held row, whose own seeds pass.
    * - R5
      - With one bottom plate moving from the sensed level to vref, a top plate
        reaches 2.28 V at ff_hot, above the supply.
