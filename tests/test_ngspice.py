@@ -1,6 +1,5 @@
 import math
 
-import numpy
 import pytest
 
 from conftest import CASES, case_text

@@ -55,7 +55,7 @@ def test_code_moves_the_offset():
 def test_search_decision_is_high_or_low():
     class Deciding(Comparator):
         def decide(self):
-            return 0.00072 * self.code + self.base < 0, None
+            return 0.00072 * self.code + self.base < 0
 
     comparator = Deciding(0.0009)
     assert trim.search_decision(comparator, -2) == 1.0
