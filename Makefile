@@ -53,8 +53,12 @@ bench: rtl
 measure: rtl
 	signoff sim signoff/snm_probe.toml measure --corner tt
 
-# the structure's butterfly curves against the bare cell's at every corner, outside CI
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+empty :=
+comma := ,
+CORNER_LIST := $(subst $(empty) $(empty),$(comma),$(CORNERS))
+
+# the structure's butterfly curves against the bare cell's at every corner, outside CI
 butterfly: rtl layout
 	for corner in $(CORNERS); do \
 	  signoff sim signoff/snm_probe.toml snm --corner $$corner --out build/butterfly/$$corner || exit 1; done
@@ -76,10 +80,9 @@ flow:
 # the error model's records, too long for CI: the model bench at every corner, the trim search
 # over 8 seeds at every corner, then the table and plot in doc/
 RECORDS := build/runs/model_records
-RECORD_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 model-records: rtl layout
-	signoff sim -j 2 signoff/snm_probe.toml model --corner $(RECORD_CORNERS) --out $(RECORDS)/model
-	signoff sim -j 2 signoff/snm_probe.toml trim --corner $(RECORD_CORNERS) --samples 8 --at temp=27 --at vdd=1.8 --out $(RECORDS)/trim
+	signoff sim -j 2 signoff/snm_probe.toml model --corner $(CORNER_LIST) --out $(RECORDS)/model
+	signoff sim -j 2 signoff/snm_probe.toml trim --corner $(CORNER_LIST) --samples 8 --at temp=27 --at vdd=1.8 --out $(RECORDS)/trim
 	$(VENV)/bin/python doc/model_records.py $(RECORDS) doc
 
 # every configuration at once, ten runs while all three are busy and seven once the two analog ones

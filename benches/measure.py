@@ -14,8 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import macro  # noqa: E402
+import snm  # noqa: E402
 from snmtester import butterfly, procedure  # noqa: E402
-from snmtester.ngspice import run_batch  # noqa: E402
 
 ROW, COLUMN = 5, 2
 COARSE_STEP, FINE_STEP, FINE_SPAN = 0.025, 0.005, 0.04
@@ -27,6 +27,9 @@ FORCE_EDGE = 100e-9
 # 4 us from the middle of the force edge; near the trip point the sense pin is still a few
 # mV from its final level then, so the settling must not change between runs that are compared
 SETTLE = 4e-6 + FORCE_EDGE / 2
+# the trim steps the force from 0 V to vdd/2, where the cal path's TGs are weakest; at ss, 27 C
+# and 1.8 V the settling bench's steps to 0.8 V took 7.8 and 13.9 us to come within 0.5 mV
+TRIM_SETTLE = 20e-6
 # two refined levels a square corner, bisected in 0.16 mV steps within 5 mV of the voltmeter
 REFINE_POINTS, WINDOW, STEPS = 2, 0.005, 6
 
@@ -38,19 +41,6 @@ def fine_levels(vdd, positions):
     return numpy.unique(numpy.round(every[(every >= 0) & (every <= vdd)], 6))
 
 
-def bare_snm(folder, vdd, header):
-    """Read SNM of sram6t alone, both inputs swept by one ideal source, bitlines and wordline at vdd."""
-    deck = "\n".join(["bare cell read butterfly", header, f"vdd vdd 0 dc {vdd}", "vin in 0 dc 0",
-                      "xbare vdd vdd vdd q qb in in vdd 0 sram6t", *macro.WARM_START,
-                      ".control", f"dc vin 0 {vdd} 0.001", "wrdata bare.txt v(q) v(qb)",
-                      "quit", ".endc", ".end"]) + "\n"
-    run_batch(deck, folder, "bare")
-    data = numpy.loadtxt(folder / "bare.txt", ndmin=2)
-    if data.shape[1] != 3 or data.shape[0] < 100:
-        raise RuntimeError(f"bare.txt: expected three columns of a sweep, found shape {data.shape}")
-    return butterfly.read_snm((data[:, 0], data[:, 1]), (data[:, 0], data[:, 2]))
-
-
 def write_curves(path, raw, cal):
     """Both halves' raw and cal curves, one force level a line, for a run whose SNM fails."""
     columns = [raw[0].inputs, raw[0].outputs, raw[1].outputs, cal[0].outputs, cal[1].outputs]
@@ -59,13 +49,13 @@ def write_curves(path, raw, cal):
 
 def main():
     folder, vdd, header = macro.conditions()
-    bare = bare_snm(folder, vdd, header)
+    bare = snm.bare_snm(folder, vdd, header, "read")
     values = [(ROW + column) % 2 for column in range(macro.COLUMNS)]
 
     probe = macro.simulated_probe(folder, max_step=MAX_STEP, config_period=CONFIG_PERIOD, force_edge=FORCE_EDGE)
     with probe:
         probe.reset()
-        trimmed = procedure.trim(probe, col=COLUMN, count=1)
+        trimmed = procedure.trim(probe, col=COLUMN, count=1, settle=TRIM_SETTLE)
         procedure.write_row(probe, ROW, values)
 
         coarse = procedure.levels(vdd, COARSE_STEP)

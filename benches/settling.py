@@ -6,6 +6,7 @@ Each level is held long enough to settle, and the time to come within the tolera
 that it reaches is printed for the sense node and the sampler's bottom plate.
 """
 
+import os
 import sys
 from pathlib import Path
 
@@ -28,7 +29,14 @@ TOLERANCE = 0.5e-3
 # share of each hold, at its end, that gives the level reached
 TAIL = 0.05
 LEVELS = (0.3, 0.8, 1.6, 0.8, 0.3)
-NODES = ("xcore.snode", "xcore.xcmp.xsampler.bp")
+
+
+def nodes():
+    """The sense node and the bottom plate, whose name is flat in an extracted comparator."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    defined = macro.defined_subcircuits(Path(netlist).read_text()) if netlist else set()
+    extracted = "comparator" in defined and "cmp_sampler" not in defined
+    return ("xcore.snode", "xcore.xcmp.xsampler_bp" if extracted else "xcore.xcmp.xsampler.bp")
 
 
 def settling_time(time, value, start, stop, tolerance=TOLERANCE, tail=TAIL):
@@ -77,7 +85,7 @@ def deck(vdd, header):
     lines = base + [f"vforce fsrc 0 pwl({pwl})"]
     lines += macro.line_sources(macro.target_lines("read_snm", macro.CAL_ROW, COLUMN, 0), vdd)
     lines += [".control", "set wr_singlescale", f"tran 1n {stop:.9g} 0 {MAX_STEP:g}",
-              "wrdata settling.txt " + " ".join(f"v({node})" for node in NODES),
+              "wrdata settling.txt " + " ".join(f"v({node})" for node in nodes()),
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -86,8 +94,8 @@ def main():
     folder, vdd, header = macro.conditions()
     run_batch(deck(vdd, header), folder, "settling")
     data = numpy.loadtxt(folder / "settling.txt", ndmin=2)
-    if data.shape[1] != 1 + len(NODES) or data.shape[0] < 100:
-        raise RuntimeError(f"settling.txt: expected {1 + len(NODES)} columns of a transient, found {data.shape}")
+    if data.shape[1] != 3 or data.shape[0] < 100:
+        raise RuntimeError(f"settling.txt: expected 3 columns of a transient, found {data.shape}")
     time = data[:, 0]
     _, starts, stop = steps(vdd)
     ends = starts[1:] + [stop]

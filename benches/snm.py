@@ -3,6 +3,8 @@
 import sys
 from pathlib import Path
 
+import numpy
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -51,8 +53,23 @@ def deck(vdd, header, sweeps):
     return "\n".join(lines) + "\n"
 
 
+def bare_snm(folder, vdd, header, mode):
+    """SNM of sram6t alone in one mode, both inputs swept by one ideal source."""
+    wordline, bl, blb = bare_levels(mode, vdd)
+    deck = "\n".join([f"bare cell {mode} butterfly", header, f"vdd vdd 0 dc {vdd}", "vin in 0 dc 0",
+                      f"vwl wl 0 dc {wordline}", f"vbl bl 0 dc {bl}", f"vblb blb 0 dc {blb}",
+                      "xbare bl blb wl q qb in in vdd 0 sram6t", *macro.WARM_START,
+                      ".control", f"dc vin 0 {vdd} 0.001", f"wrdata bare_{mode}.txt v(q) v(qb)",
+                      "quit", ".endc", ".end"]) + "\n"
+    run_batch(deck, folder, f"bare_{mode}")
+    data = numpy.loadtxt(folder / f"bare_{mode}.txt", ndmin=2)
+    if data.shape[1] != 3 or data.shape[0] < 100:
+        raise RuntimeError(f"bare_{mode}.txt: expected three columns of a sweep, found shape {data.shape}")
+    left, right = (data[:, 0], data[:, 1]), (data[:, 0], data[:, 2])
+    return butterfly.write_snm(left, right) if mode == "write" else butterfly.hold_snm(left, right)
+
+
 def curves(folder, name):
-    import numpy
     data = numpy.loadtxt(folder / f"{name}.txt", ndmin=2)
     if data.shape[1] != 4 or data.shape[0] < 10:
         raise RuntimeError(f"{name}.txt: expected four columns of a sweep, found shape {data.shape}")

@@ -137,8 +137,8 @@ of the measure bench, which runs the whole sequence for read SNM on the
 transistors at tt (row 5, column 2, one decision a comparator step). Its
 decision counts come from ``signoff sim signoff/snm_probe.toml measure
 --corner tt`` (schematic, with the extracted comparator and col_tg), which
-found code 2 and a read SNM error of 0.091 % in 58 decisions and 49,149 time
-points.
+found code 5 and a read SNM error of 0.058 % in 58 decisions and 49,138 time
+points (with the 20 us trim reading; before it, code 2 and 0.091 %).
 
 .. list-table::
    :header-rows: 1
@@ -150,8 +150,9 @@ points.
    * - 1 trim
      - At 27 C and 1.8 V only. hold_snm on row 8 of the column, force and
        vref at vdd/2. The cal path's drop at vdd/2 is read on the voltmeter
-       and kept. The signed code is bisected between -127 and 127 until the
-       decisions split. The code is then held for every later condition.
+       20 us after the force step and kept. The signed code is bisected
+       between -127 and 127 until the decisions split. The code is then held
+       for every later condition.
      - 10
    * - 2 write the row
      - write of each column in turn with the pattern to be measured, 200 ns a

@@ -30,13 +30,13 @@ def fraction(answers):
     return sum(answers) / len(answers)
 
 
-def trim(probe, col=0, count=32):
+def trim(probe, col=0, count=32, settle=None):
     probe.configure("hold_snm", CAL_ROW, col, 0, 0)
     probe.set_force(probe.vdd / 2)
     probe.set_vref(probe.vdd / 2)
     # The comparator sees vdd/2 less the cal path drop against vref = vdd/2, so the code
     # also cancels that drop. It is read on the voltmeter here and taken off refined levels.
-    drop = probe.vdd / 2 - probe.read_sense()
+    drop = probe.vdd / 2 - probe.read_sense(settle)
 
     def at_code(code):
         probe.set_trim(code)
@@ -45,6 +45,33 @@ def trim(probe, col=0, count=32):
     result = trim_search(at_code)
     probe.set_trim(result.code)
     return Trimmed(result.code, result.fraction, result.calls, drop)
+
+
+def held_offset(probe, col=0, level=None, window=0.02, steps=8, count=1, settle=None):
+    """Comparator level less the voltmeter reading on the cal path at level (vdd/2 unless
+    given), with the code in place. At the trim's own conditions it equals the trim's drop; at
+    others it also holds the comparator's drift since the trim, so refine takes it off in place
+    of the drop."""
+    probe.configure("hold_snm", CAL_ROW, col, 0, 0)
+    probe.set_force(probe.vdd / 2 if level is None else level)
+    reading = probe.read_sense(settle)
+    level = comparator_level(probe, reading, window, steps, count)
+    if level is None:
+        raise ValueError(f"comparator level on the cal path lies outside the {window * 1e3:.3g} mV window")
+    return level - reading
+
+
+def comparator_level(probe, centre, window, steps, count):
+    """vref at which the decisions flip, bisected within window either side of centre, or None
+    where it comes out at the window's edge."""
+
+    def above(level):
+        probe.set_vref(level)
+        return fraction(probe.decide(count)) > 0.5
+
+    level = bisect(above, centre - window, centre + window, steps).value
+    resolution = window * 2.0 ** -steps
+    return None if abs(level - centre) >= window - 1.5 * resolution else level
 
 
 def write_row(probe, row, values):
@@ -69,14 +96,8 @@ def refine(probe, data, indices, drop=0.0, window=0.01, steps=7, count=8):
     for index in sorted(set(indices)):
         probe.set_force(data.inputs[index])
         centre = probe.read_sense() + drop
-
-        def above(level):
-            probe.set_vref(level)
-            return fraction(probe.decide(count)) > 0.5
-
-        level = bisect(above, centre - window, centre + window, steps).value
-        resolution = window * 2.0 ** -steps
-        if abs(level - centre) >= window - 1.5 * resolution:
+        level = comparator_level(probe, centre, window, steps, count)
+        if level is None:
             raise ValueError(
                 f"comparator level at {data.inputs[index]:.4g} V force lies outside the "
                 f"{window * 1e3:.3g} mV window around the voltmeter reading"

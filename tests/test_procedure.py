@@ -113,3 +113,45 @@ def test_measure_records_its_curves_before_the_snm():
     raw, cal = seen[0]
     assert numpy.array_equal(raw[1].outputs, result.raw[1].outputs)
     assert numpy.array_equal(cal[0].outputs, result.cal[0].outputs)
+
+
+@pytest.mark.parametrize("drift", [0.003, -0.003])
+def test_held_offset_follows_the_comparator_after_the_trim(drift):
+    probe = FakeProbe(noise=1e-6)
+    trimmed = procedure.trim(probe)
+    resolution = 0.04 / 2 ** 8
+    # the code cancels the drop to within half a code of 0.4 mV
+    assert procedure.held_offset(probe) == pytest.approx(trimmed.drop, abs=0.2e-3 + resolution)
+    trip = probe.offset + probe.per_code * probe.code
+    assert procedure.held_offset(probe) == pytest.approx(-trip, abs=resolution)
+    # a trip point raised by the drift lowers the comparator's level by as much
+    probe.offset += drift
+    shift = procedure.held_offset(probe)
+    assert shift == pytest.approx(-trip - drift, abs=resolution)
+    assert probe.configs[-1] == ("hold_snm", 8, 0)
+
+    probe.configure("read_snm", 1, 1, 0, 0)
+    forces = numpy.linspace(0, 1.8, 37)
+    rough = procedure.sweep(probe, "read_snm", 1, 1, 0, forces)
+    kept = procedure.refine(probe, rough, [10, 20], drop=shift, window=0.02, steps=12)
+    assert kept.outputs[[10, 20]] == pytest.approx(rough.outputs[[10, 20]], abs=0.5e-3)
+    stale = procedure.refine(probe, rough, [10, 20], drop=trimmed.drop, window=0.02, steps=12)
+    assert stale.outputs[[10, 20]] - rough.outputs[[10, 20]] == pytest.approx([-drift] * 2, abs=0.7e-3)
+
+
+def test_held_offset_outside_its_window_fails():
+    probe = FakeProbe(noise=1e-6)
+    procedure.trim(probe)
+    # the level moves from 15 mV above the reading to 25 mV below it
+    probe.offset += 0.04
+    with pytest.raises(ValueError, match="outside"):
+        procedure.held_offset(probe)
+
+
+def test_trim_and_held_offset_wait_as_told():
+    probe = FakeProbe(noise=1e-6)
+    procedure.trim(probe, settle=20e-6)
+    assert probe.time == pytest.approx(20e-6)
+    procedure.held_offset(probe, level=0.3, settle=6e-6)
+    assert probe.time == pytest.approx(26e-6)
+    assert probe.force == pytest.approx(0.3)
