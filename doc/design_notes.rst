@@ -1001,18 +1001,52 @@ Trim reading before the cal path settles
 ----------------------------------------
 
 The comparator-mode bench, changed to trim at 27 C and 1.8 V on each process
-in a run of its own, read the cal path's drop at vdd/2 as 4.28 mV at tt,
-40.75 mV at ss, 12.48 mV at fs and under 0.1 mV at ff and sf, 5 us after the
-force step from 0 V, and found codes 2, -49, 6, 5 and -5. The voltmeter sees
-no DC current through the 10 GOhm meter, so a drop of tens of millivolts is
-a sense pin that has not settled. The settling bench run at ss, 27 C and
-1.8 V (``signoff sim signoff/snm_probe.toml settling --corner ss_cold --at
-temp=27 --at vdd=1.8``, sense node and bottom plate saved) showed the steps
-to 0.8 V coming within 0.5 mV after 7.8 us (from 0.3 V) and 13.9 us (from
-1.6 V), against 1.1 us to 0.3 V, because near mid-supply the cal path's
-cell-size TGs have little overdrive. Its step from 0 V to vdd/2 was not run.
-The trim now reads the voltmeter 20 us after the force step. The drops were
-then 0.003, 1.34, -0.11, -0.004 and 0.003 mV (tt, ss, fs, ff, sf) and the
-codes 5, 3, 5, 6 and 5. The measure bench at tt found code 5 and a read SNM
-error of 0.058 % (``signoff sim signoff/snm_probe.toml measure --corner tt``,
-58 decisions, 49,138 time points), against code 2 and 0.091 % before.
+in a run of its own, read the cal path's drop at vdd/2 as tens of millivolts
+on some processes, 5 us after the force step from 0 V (first column pair
+below). The voltmeter draws no DC current through its 10 GOhm, so a drop of
+tens of millivolts is a sense pin that has not settled. The settling bench run
+at ss, 27 C and 1.8 V (``signoff sim signoff/snm_probe.toml settling --corner
+ss_cold --at temp=27 --at vdd=1.8``, sense node and bottom plate saved)
+showed the steps to 0.8 V coming within 0.5 mV after 7.8 us (from 0.3 V) and
+13.9 us (from 1.6 V), against 1.1 us to 0.3 V, because near mid-supply the
+cal path's cell-size TGs have little overdrive. Its step from 0 V to vdd/2 was
+not run. The trim now reads the voltmeter 20 us after the force step (second
+column pair).
+
+.. list-table::
+   :header-rows: 1
+
+   * - process (27 C, 1.8 V)
+     - drop after 5 us (mV)
+     - code
+     - drop after 20 us (mV)
+     - code
+   * - tt
+     - 4.28
+     - 2
+     - 0.003
+     - 5
+   * - ss
+     - 40.75
+     - -49
+     - 1.34
+     - 3
+   * - ff
+     - 0.09
+     - 6
+     - -0.004
+     - 6
+   * - sf
+     - 0.07
+     - 5
+     - 0.003
+     - 5
+   * - fs
+     - 12.48
+     - -5
+     - -0.11
+     - 5
+
+The measure bench at tt then found code 5 and a read SNM error of 0.058 %
+(``signoff sim signoff/snm_probe.toml measure --corner tt``, 58 decisions,
+49,138 time points), against code 2 and 0.091 % before.
