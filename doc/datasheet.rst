@@ -400,56 +400,60 @@ Curves
 Comparator mode
 ---------------
 
-``make comparator-mode`` runs the tester's sequence of the procedure above
-for hold, read and write SNM at each corner on the extracted comparator and
-col_tg (comparator_mode bench, schematic for the other blocks, 6 us settling
-a point, two refined points a square corner with one decision a bisection
-step). The bench trims at the corner's own supply and temperature, not at
-27 C and 1.8 V. The figures below are SNM errors from one run of that target
-(``signoff sim`` at each corner, build/comparator_mode). A miss of the window
-means that the comparator's level at a refined point lay more than 5 mV from
-the voltmeter reading, so that mode gave no figure. The design notes give the
-suspected causes.
+``make comparator-mode`` runs the tester's procedure above for hold, read and
+write SNM at each corner on the extracted comparator and col_tg
+(comparator_mode bench, schematic for the other blocks, 6 us settling a
+point, two refined points a square corner with one decision a bisection
+step). The code is found at 27 C and 1.8 V on the corner's process, as in
+step 1, and held at the corner's supply and temperature. There the tester
+first checks the comparator against the voltmeter on the cal path at 0.3 V
+(hold_snm on row 8, a bisection of vref within 20 mV of the reading) and
+centres each refined level's window on the reading plus that difference. The
+figures below are SNM errors from one run of the target (``signoff sim`` at
+each corner, build/comparator_mode), before the fine force levels were put
+on one grid. A missed window means that the comparator's level at a refined
+point lay more than 5 mV from the voltmeter reading, so that mode gave no
+figure. The design notes give what was found of the causes.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - trim code
+     - code, check at 0.3 V
      - hold
      - read
      - write
      - decisions (trim, read, write)
    * - tt
-     - 2
+     - 5, -0.70 mV
      - window missed at 0.72 V
-     - 0.094 %
-     - 0.28 %
-     - 10, 48, 24
+     - window missed at 0.69 V
+     - 0.20 %
+     - 10, none, 24
    * - ss_cold
-     - no split in the trim range
-     - not reached
-     - not reached
-     - not reached
-     - 
+     - 3, +0.39 mV
+     - window missed at 0.68 V
+     - window missed at 0.65 V
+     - 2.92 %
+     - 10, none, 24
    * - ff_hot
-     - 6
+     - 6, -2.11 mV
      - curve folds back after cal subtraction
-     - 0.28 %
-     - 1.49 %
+     - 0.16 %
+     - 1.53 %
      - 10, 48, 24
    * - sf_cold
-     - -9
-     - window missed at 0.72 V
+     - 5, -0.39 mV
+     - window missed at 0.59 V
      - window missed at 0.56 V
-     - 0.10 %
+     - 0.02 %
      - 10, none, 24
    * - fs_hot
-     - -1
-     - window missed at 0.70 V
-     - window missed at 0.71 V
-     - window missed at 0 V
-     - 10, none, none
+     - 5, -0.70 mV
+     - curve folds back after cal subtraction
+     - 0.16 %
+     - 1.13 %
+     - 10, 48, 24
 
 Control logic implementation
 ----------------------------

@@ -844,61 +844,44 @@ Comparator mode at every corner (open)
 --------------------------------------
 
 ``make comparator-mode`` runs the comparator_mode bench, the measure bench's
-sequence for hold, read and write SNM in one session, at each corner
-(``signoff sim``, schematic with the extracted comparator and col_tg, 6 us
-settling a point). At tt read and write gave 0.094 % and 0.28 %, but most
-other cases stopped where the comparator's level at a point near a square
-corner lay more than 5 mV from the voltmeter reading that centres its
-window.
+sequence for hold, read and write SNM, at each corner (``signoff sim``,
+schematic with the extracted comparator and col_tg, 6 us settling a point).
+The bench finds its code at 27 C and 1.8 V on the corner's process in a run of
+its own, holds it in the corner's run, and checks it there against the
+voltmeter on the cal path at 0.3 V. Refined levels are centred on the
+voltmeter reading plus that check's result. The five runs shared the machine
+with up to four other simulations and took 52, 53, 105, 54 and 96 minutes
+(tt, ss_cold, ff_hot, sf_cold, fs_hot, 68,707 to 131,391 time points), with
+up to 1.71 GB a run. Their results are in the datasheet.
 
-.. list-table::
-   :header-rows: 1
+Write gave a figure at every corner. Hold and read gave none. At tt, ss_cold
+and sf_cold a refined level near 0.55 to 0.72 V force lay more than 5 mV from
+the voltmeter reading, and at ff_hot and fs_hot the hold curve folded back
+after cal subtraction (read and write at those corners are in the
+datasheet).
 
-   * - corner
-     - trim
-     - hold
-     - read
-     - write
-   * - tt
-     - code 2
-     - window missed at 0.72 V force
-     - 0.094 %
-     - 0.28 %
-   * - ss_cold
-     - no split within -127 to 127 (every decision low)
-     - not reached
-     - not reached
-     - not reached
-   * - ff_hot
-     - code 6
-     - curve folds back after cal subtraction
-     - 0.28 %
-     - 1.49 %
-   * - sf_cold
-     - code -9
-     - window missed at 0.72 V force
-     - window missed at 0.56 V force
-     - 0.10 %
-   * - fs_hot
-     - code -1
-     - window missed at 0.70 V force
-     - window missed at 0.71 V force
-     - window missed at 0 V force
+The folds come from the force levels. The curves of the hold runs at ff_hot
+and fs_hot (curves_hold.txt) hold pairs of levels from two overlapping fine
+windows, under 0.05 mV apart at ff_hot with readings up to 0.2 mV apart, and
+0.4 mV apart at fs_hot, where a refined reading lies 2.3 mV below the
+voltmeter reading next to it. Either gives a slope of many times +1 in the
+rotated frame. The fine levels now lie on one grid of multiples of 5 mV, and
+a coarse level within 5 mV of a fine one is left out (measure.fine_levels).
+Comparator mode has not been run again since.
 
-Two causes are suspected and neither has been shown by a short run with the
-path's nodes saved. The bench trims at the corner's own supply and
-temperature, while the tester trims at 27 C and 1.8 V. At ss_cold the cal
-path at vdd/2 lies in the TG dead band, where the settling bench found the
-sense node still 24 to 98 mV off after 100 us, so the comparator saw the
-sense pin far below vref at every code. The misses near 0.7 V force lie on
-the steep part of the hold and read curves, where the half cell's output has
-a high resistance, so the sampler's charge or the voltmeter's later reading
-may move the sense node by more than the window. The misses are records of
-this bench, and no row uses it. At ff_hot the hold curves after cal
-subtraction fold back in the rotated frame (a slope of +1 or more), which the
-SNM routine refuses rather than reading a square from them. The five runs took
-50, 2, 95, 56 and 34 minutes (tt, ss_cold, ff_hot, sf_cold, fs_hot, four at
-once on a full machine) and held up to 1.7 GB.
+The comparator itself agrees with the voltmeter. A scratch script on the
+simulated probe stepped the cal path through 0.3, 0.6, 0.9, 1.2 and 1.5 V
+with the code held, 20 us of settling and a 9-step bisection (0.08 mV). The
+comparator's level less the voltmeter reading stayed within -0.74 to
++0.43 mV at tt and fs_hot, and within 0.35 to 1.84 mV at ss_cold, the largest
+at 0.9 V inside the dead band. The window misses therefore lie on the cell's
+path near the square's corners. The measure bench's own curves at tt
+(``signoff sim signoff/snm_probe.toml measure --corner tt``, curves.txt) show
+the same effect inside its window: the refined reading at 0.690 V force lies
+about 6.6 mV below the line through its neighbours on both halves, where the
+half cell's gain is about -2. Which node moves between the voltmeter's reading
+and the decisions has not been run; the cell's input, fed through its
+cell-size force TG while the comparator is clocked, is suspected.
 
 The flow bench under the project's parallel make
 ------------------------------------------------

@@ -85,9 +85,11 @@ Plan review
        settling bench at ss_cold (schematic): force steps through the cal path
        settle to 0.5 mV in 1.3 to 5.1 us at 0.3 and 1.6 V, and stay 24 to
        98 mV off after 100 us at 0.8 V, inside the dead band (design notes).
-       The comparator-mode make target ran at ss_cold and stopped in its
-       trim, which it takes at the corner's own -40 C and 1.62 V, so the
-       comparator-mode figure at ss_cold stays open (design notes).
+       The comparator-mode make target ran at ss_cold with the code found
+       at 27 C and 1.8 V. Write gave 2.92 %, and hold and read gave no figure
+       because a refined level near 0.65 to 0.68 V force missed its 5 mV
+       window, as at tt and sf_cold, so comparator mode at ss_cold stays open
+       (design notes).
    * - R7
      - A low-held input leaks up through its off force TG at ff_hot and fs_hot
        after a sweep that ends at vdd.
