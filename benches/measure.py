@@ -5,6 +5,7 @@ refine the points near the square's corners with the comparator, take the cal cu
 same levels, subtract it, and compare with the bare cell swept directly at the same corner.
 """
 
+import math
 import sys
 from pathlib import Path
 
@@ -35,10 +36,21 @@ REFINE_POINTS, WINDOW, STEPS = 2, 0.005, 6
 
 
 def fine_levels(vdd, positions):
+    """The coarse levels, and levels FINE_STEP apart within FINE_SPAN of each position. The fine
+    levels lie on one grid of multiples of FINE_STEP, and a coarse level nearer than FINE_STEP to
+    one is left out, because two levels a fraction of a millivolt apart whose readings differ by
+    their settling fold the curve."""
+    fine = set()
+    for centre in positions:
+        first = math.ceil(round((centre - FINE_SPAN) / FINE_STEP, 6))
+        last = math.floor(round((centre + FINE_SPAN) / FINE_STEP, 6))
+        fine.update(round(step * FINE_STEP, 6) for step in range(first, last + 1))
+    fine = numpy.array(sorted(level for level in fine if 0 <= level <= vdd))
     coarse = procedure.levels(vdd, COARSE_STEP)
-    fine = [numpy.arange(centre - FINE_SPAN, centre + FINE_SPAN + 1e-9, FINE_STEP) for centre in positions]
-    every = numpy.concatenate([coarse, *fine])
-    return numpy.unique(numpy.round(every[(every >= 0) & (every <= vdd)], 6))
+    if fine.size:
+        apart = numpy.abs(coarse[:, None] - fine[None, :]).min(axis=1) >= FINE_STEP - 1e-9
+        coarse = coarse[apart]
+    return numpy.unique(numpy.round(numpy.concatenate([coarse, fine]), 6))
 
 
 def write_curves(path, raw, cal):
