@@ -137,8 +137,8 @@ of the measure bench, which runs the whole sequence for read SNM on the
 transistors at tt (row 5, column 2, one decision a comparator step). Its
 decision counts come from ``signoff sim signoff/snm_probe.toml measure
 --corner tt`` (schematic, with the extracted comparator and col_tg), which
-found code 5 and a read SNM error of 0.058 % in 58 decisions and 49,138 time
-points (with the 20 us trim reading; before it, code 2 and 0.091 %).
+found code 5 and a read SNM error of 0.074 % in 58 decisions and 48,777 time
+points.
 
 .. list-table::
    :header-rows: 1
@@ -294,27 +294,27 @@ seeds. Errors and offsets are magnitudes.
    * - trim_range_positive
      - 30 mV at least
      - 64.6 mV
-     - 50.5 mV (sf_cold)
+     - 50.4 mV (sf_cold)
      - extracted comparator
-     - CI, trimsweep (fs_hot by signoff sim)
+     - CI, trimsweep
    * - trim_range_negative
      - 30 mV at least
-     - 65.8 mV
-     - 49.5 mV (ss_cold)
+     - 65.3 mV
+     - 49.6 mV (ss_cold)
      - extracted comparator
-     - CI, trimsweep (fs_hot by signoff sim)
+     - CI, trimsweep
    * - trim_step
      - 2 mV at most
-     - 0.77 mV
-     - 1.01 mV (ff_hot)
+     - 0.80 mV
+     - 1.06 mV (ss_cold)
      - extracted comparator
-     - CI, trimsweep (fs_hot by signoff sim)
+     - CI, trimsweep
    * - trim_monotonic
      - 0 at most
      - 0
-     - 1 at fs_hot, not met (signoff/pending)
+     - 0 at every corner
      - extracted comparator
-     - CI, trimsweep (fs_hot by signoff sim)
+     - CI, trimsweep
    * - input_noise
      - 1 mV rms at most
      - 0.49 mV
@@ -335,7 +335,7 @@ seeds. Errors and offsets are magnitudes.
      - CI, model
    * - function_typical
      - 5 % at most
-     - 0.091 % (58 decisions)
+     - 0.074 % (58 decisions)
      - typical only
      - extracted core
      - CI, measure
@@ -356,19 +356,19 @@ seeds. Errors and offsets are magnitudes.
      - 0
      - own corners
      - routed probe_ctrl
-     - make -j 3 flow
+     - CI, flow
    * - flow_setup_slow, flow_hold_slow
      - 0 ns at least
      - 0.137 ns, 1.028 ns
      - slow Liberty
      - routed, extracted
-     - make -j 3 flow
+     - CI, flow
    * - flow_setup_fast, flow_hold_fast
      - 0 ns at least
      - 2.740 ns, 0.241 ns
      - fast Liberty
      - routed, extracted
-     - make -j 3 flow
+     - CI, flow
 
 The bare cell's SNM at typical is 705 mV hold, 417 mV read and 667 mV write
 (snm bench). The structure's SNM error is judged against it in the same run.
@@ -387,10 +387,7 @@ Curves
 
    Trip point of the extracted comparator at every signed trim code and the
    step from the code below, at each corner. Made by plots/trimsweep.py from the
-   trimsweep runs of signoff/sense_amp.toml in the CI run, and at fs_hot from
-   ``signoff sim`` of the same bench after its restart fix (extracted). The
-   wrong-way step at code -41 at fs_hot is where that run restarted its
-   transient (design notes).
+   trimsweep runs of signoff/sense_amp.toml in the CI run (extracted).
 
 .. figure:: core.png
 

@@ -301,8 +301,8 @@ command's help, and each case was checked against the command's own text.
        (about 200 CPU minutes), the configurations run in one pool at eight
        runs, and every run stays under 2.5 GB.
      - Every bench prints its time or DC points. Open: the CI run took
-       108 minutes on 8 cores against the 30-minute aim (signoff/pending,
-       ci_time).
+       86 minutes on 8 cores (560 CPU minutes) against the 30-minute aim
+       (signoff/pending, ci_time), and its largest process held 2.31 GB.
    * - R15
      - snm_core keeps 16 fF on each global bus and 10 fF on each column bus,
        and a drawn col_tg that carries those buses adds the same metal again.

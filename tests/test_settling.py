@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from benches.settling import settling_time
+from benches.settling import nodes, settling_time
 
 TAU = 100e-9
 START, STOP = 1e-6, 5e-6
@@ -55,3 +55,19 @@ def test_window_outside_the_run_fails():
     time, value = exponential(0.5)
     with pytest.raises(ValueError, match="outside"):
         settling_time(time, value, START, 7e-6)
+
+
+def test_extracted_comparator_gives_the_flat_bottom_plate(run_folder, monkeypatch):
+    netlist = run_folder / "cells.spice"
+    netlist.write_text(".subckt comparator vdd vss clk\n.ends\n.subckt col_tg a b\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert nodes() == ("xcore.snode", "xcore.xcmp.xsampler_bp")
+
+
+def test_schematic_comparator_gives_the_sampler_instance(run_folder, monkeypatch):
+    netlist = run_folder / "cells.spice"
+    netlist.write_text(".subckt cmp_sampler vdd vss\n.ends\n.subckt comparator vdd vss clk\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert nodes() == ("xcore.snode", "xcore.xcmp.xsampler.bp")
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    assert nodes() == ("xcore.snode", "xcore.xcmp.xsampler.bp")

@@ -56,32 +56,26 @@ row draws them. Error and offset figures are magnitudes.
 | offset_trimmed, 27 C and 1.8 V, 8 seeds | 2 mV at most | 0.61 mV | 0.72 mV (sf_cold) | extracted comparator | CI, trim |
 | offset_held, -40 and 125 C by 1.62 and 1.98 V, 4 seeds | 5 mV at most | 3.93 mV (-40 C, 1.62 V) | 4.16 mV (fs_hot, 125 C, 1.98 V) | extracted comparator | CI, trim |
 | offset_untrimmed (reported), 8 seeds | none | 12.4 mV | 13.0 mV (ff_hot) | extracted comparator | CI, trim |
-| trim_range_positive | 30 mV at least | 64.6 mV | 50.5 mV (sf_cold) | extracted comparator | CI, trimsweep; fs_hot from `signoff sim` |
-| trim_range_negative | 30 mV at least | 65.8 mV | 49.5 mV (ss_cold) | extracted comparator | CI, trimsweep; fs_hot from `signoff sim` |
-| trim_step | 2 mV at most | 0.77 mV | 1.01 mV (ff_hot) | extracted comparator | CI, trimsweep; fs_hot from `signoff sim` |
-| trim_monotonic | 0 at most | 0 | 1 at fs_hot, not met (signoff/pending) | extracted comparator | CI, trimsweep; fs_hot from `signoff sim` |
+| trim_range_positive | 30 mV at least | 64.6 mV | 50.4 mV (sf_cold) | extracted comparator | CI, trimsweep |
+| trim_range_negative | 30 mV at least | 65.3 mV | 49.6 mV (ss_cold) | extracted comparator | CI, trimsweep |
+| trim_step | 2 mV at most | 0.80 mV | 1.06 mV (ss_cold) | extracted comparator | CI, trimsweep of snm_probe.toml and of sense_amp.toml |
+| trim_monotonic | 0 at most | 0 | 0 at every corner | extracted comparator | CI, trimsweep |
 | input_noise (.noise and kT/C) | 1 mV rms at most | 0.49 mV | 0.64 mV (ff_hot) | extracted comparator | CI, noise |
 | supply_current, 10 MHz decisions | 50 uA at most | 23.0 uA | typical only | extracted core | CI, current |
 | model_agreement | 1 point at most | 0.072 points (model 0.091 %, transistors 0.019 % on read) | typical only | model against extracted core | CI, model |
-| function_typical (measure.read_error_pct) | 5 % at most | 0.091 % (58 decisions) | typical only | extracted core | CI, measure |
+| function_typical (measure.read_error_pct) | 5 % at most | 0.074 % (58 decisions) | typical only | extracted core | CI, measure |
 | function_corners (pattern.bit_errors) | 0 at most | 0 of 128 bits | 0 bits at every corner | extracted core | CI, pattern |
 | logic_bench (failures) | 0 at most | 0 | no corners | RTL in Icarus | CI, logic_tb |
 | logic_reset (unknowns after reset) | 0 at most | 0 | no corners | RTL in Icarus | CI, logic_tb |
-| flow_violations | 0 at most | 0 | own corners | routed probe_ctrl | `make -j 3 flow` |
-| flow_setup_slow, flow_hold_slow | 0 ns at least | 0.137 ns, 1.028 ns | slow Liberty | routed probe_ctrl, extracted | `make -j 3 flow` |
-| flow_setup_fast, flow_hold_fast | 0 ns at least | 2.740 ns, 0.241 ns | fast Liberty | routed probe_ctrl, extracted | `make -j 3 flow` |
+| flow_violations | 0 at most | 0 | own corners | routed probe_ctrl | CI, flow |
+| flow_setup_slow, flow_hold_slow | 0 ns at least | 0.137 ns, 1.028 ns | slow Liberty | routed probe_ctrl, extracted | CI, flow |
+| flow_setup_fast, flow_hold_fast | 0 ns at least | 2.740 ns, 0.241 ns | fast Liberty | routed probe_ctrl, extracted | CI, flow |
 
-That CI run took 108 minutes on 8 cores, against the 30-minute aim of the
-specification (signoff/pending, ci_time), and ended in SIGNOFF FAIL on two
-benches, both since mended and run again outside CI. The flow bench stopped
-because the stock flow inherited the project's make job flags, and the
-trimsweep bench stopped at fs_hot on an ngspice time step. The flow figures are
-from `make -j 3 flow` after the fix, and the fs_hot figures of the trimsweep
-rows from `signoff sim signoff/sense_amp.toml trimsweep --corner fs_hot`,
-where the bench restarted its transient once and read one wrong-way step at
-the restart, so trim_monotonic stays open (design notes). col_tg.toml ended in SIGNOFF PASS, and the faults check of
-snm_probe.toml caught all three planted faults. A whole CI run of this
-revision is still to be made.
+That CI run took 86 minutes on 8 cores (560 CPU minutes), against the
+30-minute aim of the specification (signoff/pending, ci_time), and all three
+configurations ended in SIGNOFF PASS. The faults check of snm_probe.toml
+caught all three planted faults there, and col_tg.toml's caught its own. The
+largest process of the run held 2.31 GB.
 
 Rows that are not met, and parts of the specification not built, stand in
 signoff/pending with their reason. The bare cell's SNM at typical (snm bench)
