@@ -77,7 +77,7 @@ def steps(vdd):
     return points, starts, time
 
 
-def deck(vdd, header):
+def deck(vdd, header, names):
     points, _, stop = steps(vdd)
     base = snm.deck(vdd, header, {}).split(".control")[0].splitlines()
     base = [line for line in base if not line.startswith("vl_") and not line.startswith("vforce ")]
@@ -85,17 +85,18 @@ def deck(vdd, header):
     lines = base + [f"vforce fsrc 0 pwl({pwl})"]
     lines += macro.line_sources(macro.target_lines("read_snm", macro.CAL_ROW, COLUMN, 0), vdd)
     lines += [".control", "set wr_singlescale", f"tran 1n {stop:.9g} 0 {MAX_STEP:g}",
-              "wrdata settling.txt " + " ".join(f"v({node})" for node in nodes()),
+              "wrdata settling.txt " + " ".join(f"v({node})" for node in names),
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def main():
     folder, vdd, header = macro.conditions()
-    run_batch(deck(vdd, header), folder, "settling")
+    names = nodes()
+    run_batch(deck(vdd, header, names), folder, "settling")
     data = numpy.loadtxt(folder / "settling.txt", ndmin=2)
-    if data.shape[1] != 3 or data.shape[0] < 100:
-        raise RuntimeError(f"settling.txt: expected 3 columns of a transient, found {data.shape}")
+    if data.shape[1] != 1 + len(names) or data.shape[0] < 100:
+        raise RuntimeError(f"settling.txt: expected {1 + len(names)} columns of a transient, found {data.shape}")
     time = data[:, 0]
     _, starts, stop = steps(vdd)
     ends = starts[1:] + [stop]

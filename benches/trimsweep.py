@@ -13,8 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from cmp_drive import Comparator, SimulationError, environment  # noqa: E402
 from cmp_measure import sweep_figures  # noqa: E402
 
-# a prediction is usually within a twentieth of a millivolt, so the walk starts at FINE; it
-# doubles at most WALKS times (12.75 mV in all) before the bracket gives up
+# the walk from the prediction starts at FINE and doubles at most WALKS times (12.75 mV in all)
+# before the bracket gives up
 WALK_STEP = 0.05e-3
 WALKS = 8
 # a fifth of the smallest step of the extracted array (0.24 mV, ss_cold near code -110)

@@ -55,10 +55,10 @@ def held_offset(probe, col=0, level=None, window=0.02, steps=8, count=1, settle=
     probe.configure("hold_snm", CAL_ROW, col, 0, 0)
     probe.set_force(probe.vdd / 2 if level is None else level)
     reading = probe.read_sense(settle)
-    level = comparator_level(probe, reading, window, steps, count)
-    if level is None:
+    found = comparator_level(probe, reading, window, steps, count)
+    if found is None:
         raise ValueError(f"comparator level on the cal path lies outside the {window * 1e3:.3g} mV window")
-    return level - reading
+    return found - reading
 
 
 def comparator_level(probe, centre, window, steps, count):
