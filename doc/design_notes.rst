@@ -870,7 +870,8 @@ a coarse level within 5 mV of a fine one is left out (measure.fine_levels).
 Comparator mode has not been run again since.
 
 The comparator itself agrees with the voltmeter. A scratch script on the
-simulated probe stepped the cal path through 0.3, 0.6, 0.9, 1.2 and 1.5 V
+simulated probe (extracted comparator and col_tg, other blocks schematic, not
+committed) stepped the cal path through 0.3, 0.6, 0.9, 1.2 and 1.5 V
 with the code held, 20 us of settling and a 9-step bisection (0.08 mV). The
 comparator's level less the voltmeter reading stayed within -0.74 to
 +0.43 mV at tt and fs_hot, and within 0.35 to 1.84 mV at ss_cold, the largest
@@ -983,8 +984,9 @@ table.
 Trim reading before the cal path settles
 ----------------------------------------
 
-The comparator-mode bench, changed to trim at 27 C and 1.8 V on each process
-in a run of its own, read the cal path's drop at vdd/2 as tens of millivolts
+The comparator-mode bench (extracted comparator and col_tg, other blocks
+schematic), changed to trim at 27 C and 1.8 V on each process in a run of its
+own, read the cal path's drop at vdd/2 as tens of millivolts
 on some processes, 5 us after the force step from 0 V (first column pair
 below). The voltmeter draws no DC current through its 10 GOhm, so a drop of
 tens of millivolts is a sense pin that has not settled. The settling bench run
@@ -1031,5 +1033,10 @@ column pair).
      - 5
 
 The measure bench at tt then found code 5 and a read SNM error of 0.058 %
-(``signoff sim signoff/snm_probe.toml measure --corner tt``, 58 decisions,
-49,138 time points), against code 2 and 0.091 % before.
+(``signoff sim signoff/snm_probe.toml measure --corner tt``, extracted core,
+58 decisions, 49,138 time points), against code 2 and 0.091 % before. With
+the fine levels later put on one grid, the CI run gave 0.074 % (extracted
+core). The settling bench first stopped on the extracted comparator, because
+it saved the bottom plate by its schematic name (xsampler.bp), which the
+extracted netlist flattens to xsampler_bp; it now takes the name from the
+netlist it is given.
