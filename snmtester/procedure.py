@@ -16,6 +16,11 @@ SNM = {
 }
 
 WRITE_TIME = 200e-9
+# a refined level waits until two voltmeter readings SETTLE_INTERVAL apart differ by no more
+# than SETTLE_TOLERANCE, at most SETTLE_READINGS readings after the first
+SETTLE_INTERVAL = 1e-6
+SETTLE_TOLERANCE = 0.03e-3
+SETTLE_READINGS = 40
 
 Measurement = namedtuple("Measurement", "snm left right raw cal decisions points")
 Trimmed = namedtuple("Trimmed", "code fraction calls drop")
@@ -90,12 +95,31 @@ def sweep(probe, op, row, col, half, forces, settle=None):
     return Curve(numpy.asarray(forces, dtype=float), numpy.asarray(readings))
 
 
-def refine(probe, data, indices, drop=0.0, window=0.01, steps=7, count=8):
+def settled_reading(probe, settle=None, tolerance=SETTLE_TOLERANCE, interval=SETTLE_INTERVAL,
+                    readings=SETTLE_READINGS):
+    """Voltmeter reading once two readings interval apart differ by no more than tolerance. The
+    first is taken settle after the last change, as in a sweep."""
+    reading = probe.read_sense(settle)
+    for _ in range(readings):
+        later = probe.read_sense(interval)
+        if abs(later - reading) <= tolerance:
+            return later
+        reading = later
+    raise ValueError(
+        f"the sense reading still moved by more than {tolerance * 1e3:.3g} mV in {interval * 1e6:.3g} us "
+        f"after {readings} readings"
+    )
+
+
+def refine(probe, data, indices, drop=0.0, window=0.01, steps=7, count=8, settle=None):
+    """The points at indices read again with the comparator, bisected within window of the
+    settled voltmeter reading plus drop. A refined level is reached by a step from wherever the
+    force was left, up to vdd after a sweep, so its reading waits until the sense pin settles."""
     # the probe must still hold the configuration that took the curve
     outputs = numpy.array(data.outputs, dtype=float)
     for index in sorted(set(indices)):
         probe.set_force(data.inputs[index])
-        centre = probe.read_sense() + drop
+        centre = settled_reading(probe, settle) + drop
         level = comparator_level(probe, centre, window, steps, count)
         if level is None:
             raise ValueError(
@@ -139,7 +163,7 @@ def measure(
         for half in (0, 1):
             probe.configure(op, row, col, half, 0)
             indices = nearest(forces, positions[half], refine_points)
-            raw[half] = refine(probe, raw[half], indices, drop, window, steps, count)
+            raw[half] = refine(probe, raw[half], indices, drop, window, steps, count, settle)
 
     cal = {half: sweep(probe, op, CAL_ROW, col, half, forces, settle) for half in (0, 1)}
     if record is not None:

@@ -1,3 +1,4 @@
+import math
 import numpy
 import pytest
 
@@ -54,7 +55,8 @@ def test_measure_recovers_snm(op):
         for half in (0, 1)
     )
     assert 0 < changed <= refined_points(op, forces)
-    assert result.points == 4 * forces.size + refined_points(op, forces)
+    # a refined level takes two readings on this probe, which settles at once
+    assert result.points == 4 * forces.size + 2 * refined_points(op, forces)
     assert result.decisions == refined_points(op, forces) * 7 * 8
     assert probe.decisions - decisions == result.decisions
     assert probe.points - points == result.points
@@ -155,3 +157,59 @@ def test_trim_and_held_offset_wait_as_told():
     procedure.held_offset(probe, level=0.3, settle=6e-6)
     assert probe.time == pytest.approx(26e-6)
     assert probe.force == pytest.approx(0.3)
+
+
+class SlowSense(FakeProbe):
+    """The sense pin follows a force change with one time constant, as the cell's output does
+    through the sense TGs into the voltmeter's cable."""
+
+    def __init__(self, tau, **settings):
+        super().__init__(**settings)
+        self.tau = tau
+        self.start_level, self.changed = 0.0, 0.0
+
+    def apply_level(self, pin, volts):
+        if pin == "force":
+            self.start_level, self.changed = self.sense(), self.time
+        super().apply_level(pin, volts)
+
+    def sense(self):
+        final = super().sense()
+        if not hasattr(self, "tau"):
+            return final
+        return final - (final - self.start_level) * math.exp(-(self.time - self.changed) / self.tau)
+
+
+def test_settled_reading_waits_for_the_pin():
+    # a 1.5 V step with a 1 us time constant: 5 us leaves about 10 mV to go
+    final = 1.5 - FakeProbe().path_drop(1.5)
+    early = SlowSense(1e-6)
+    early.configure("hold_snm", 8, 0, 0, 0)
+    early.set_force(1.5)
+    assert final - early.read_sense(5e-6) > 5e-3
+    probe = SlowSense(1e-6)
+    probe.configure("hold_snm", 8, 0, 0, 0)
+    probe.set_force(1.5)
+    assert abs(procedure.settled_reading(probe, 5e-6) - final) < 0.1e-3
+    # 1 us readings after the first: from about 10 mV to under 0.03 mV a step takes six to eight
+    assert 6 <= probe.points - 1 <= 9
+
+
+def test_settled_reading_that_never_settles_fails():
+    probe = SlowSense(1e-3)
+    probe.configure("hold_snm", 8, 0, 0, 0)
+    probe.set_force(1.5)
+    with pytest.raises(ValueError, match="still moved"):
+        procedure.settled_reading(probe, 5e-6)
+
+
+def test_refine_after_a_large_step_reads_the_settled_level():
+    # the sweep ends at vdd; the refined level is then reached by a step of about 1.5 V at the
+    # cell's output, and 5 us of settling alone leaves the comparator more than 5 mV off
+    probe = SlowSense(1.5e-6, noise=1e-6)
+    trimmed = procedure.trim(probe, settle=40e-6)
+    probe.configure("read_snm", 1, 1, 0, 0)
+    forces = numpy.linspace(0, 1.8, 37)
+    rough = procedure.sweep(probe, "read_snm", 1, 1, 0, forces, settle=40e-6)
+    kept = procedure.refine(probe, rough, [10], drop=trimmed.drop, window=0.005, steps=8, settle=5e-6)
+    assert kept.outputs[10] == pytest.approx(rough.outputs[10], abs=0.3e-3)
