@@ -170,7 +170,10 @@ points.
    * - 5 refine
      - two force levels nearest each corner, on each half. vref is bisected in
        six steps of a 10 mV window centred on the voltmeter reading plus the
-       trim drop (0.16 mV resolution).
+       trim drop (0.16 mV resolution). The reading is taken once the sense
+       pin has settled: readings 1 us apart, after the sweep's settling, until
+       two agree within 0.03 mV (at most 40), because the step from the
+       sweep's last level leaves the pin about 9 mV short after 5 us at tt.
      - 48
    * - 6 cal curve
      - the same op on row 8 of the same column at the levels of step 4, read
@@ -410,7 +413,11 @@ figures below are SNM errors from one run of the target (``signoff sim`` at
 each corner, build/comparator_mode), before the fine force levels were put
 on one grid. A missed window means that the comparator's level at a refined
 point lay more than 5 mV from the voltmeter reading, so that mode gave no
-figure. The design notes give what was found of the causes.
+figure. A short run at tt (design notes) showed why: the window was centred on
+a reading taken 5 us after the force stepped back from vdd, while the sense
+pin was still rising. The refine step now waits for the pin to settle, as
+step 5 above says; these runs came before that change and have not been
+repeated.
 
 .. list-table::
    :header-rows: 1

@@ -179,6 +179,24 @@ the line changes, fall at the same times as before.
      - 27 min
      - 1.69 GB
 
+A looser charge tolerance for the pattern bench was tried and not taken. In a
+short run by hand (eight writes and eight reads at tt, signoff's header and
+netlist of the CI run, extracted comparator and col_tg), ``chgtol=1e-13`` took
+1,283 time points for the eight reads against 2,661 at the default, and
+``chgtol=1e-12`` 791; ``trtol=14`` gave exactly the default's points. The whole
+pattern bench with ``chgtol=1e-13`` (``signoff sim signoff/snm_probe.toml
+pattern --corner C`` for each corner, all five at once) took 30,463 to 32,969
+time points a corner, about half of the CI run's, and read 6 bits wrong at tt,
+67 at ss_cold, 3 at ff_hot, 3 at sf_cold and 31 at fs_hot, where the default
+tolerance reads none wrong on the same circuit. Those misses come from the
+looser integration, so the bench keeps the default. On the comparator alone
+(trim bench deck, schematic, tt) the same kind of setting moved single trip
+points by 0.4 mV at ``chgtol=1e-13`` and by tens of millivolts at 1e-12,
+``trtol=14`` cut a decision from 357 to 271 time points but moved trip points
+by up to 0.47 mV against a run at reltol=3e-5, and ``method=gear`` took more
+points; none was taken for the trim and trimsweep benches, whose steps are
+0.5 to 1 mV.
+
 Faster measure settings
 -----------------------
 
@@ -880,9 +898,36 @@ path near the square's corners. The measure bench's own curves at tt
 (``signoff sim signoff/snm_probe.toml measure --corner tt``, curves.txt) show
 the same effect inside its window: the refined reading at 0.690 V force lies
 about 6.6 mV below the line through its neighbours on both halves, where the
-half cell's gain is about -2. Which node moves between the voltmeter's reading
-and the decisions has not been run; the cell's input, fed through its
-cell-size force TG while the comparator is clocked, is suspected.
+half cell's gain is about -2.
+
+A short run of the failing case shows the cause. A scratch script on the
+simulated probe at tt (header and netlist of the CI run's pattern folder, so
+extracted comparator and col_tg, other blocks schematic; not committed) wrote
+row 5, configured read_snm on column 2, held the force at vdd for 8 us as the
+end of a sweep leaves it, stepped it to 0.690 V and read the sense pin every
+microsecond, with the comparator's input node, the column's sense buses and
+the cell's q, qb and input saved. On both halves the pin read 1711.7 mV 5 us
+after the step, 1718.6 mV after 6 us, 1720.9 mV after 8 us and 1721.04 mV from
+10 us on, where the comparator's input node, the buses and the cell's output
+agreed within 0.01 mV and the cell's input sat at 0.6900 V. The comparator's
+level, bisected there (0.04 mV steps), lay 0.35 mV above the last reading. The
+refined point's centre was the voltmeter reading 5 us after a step of about
+1.6 V at the cell's output into the sense pin's cable, and the decisions that
+followed saw the pin still rising. A run that stepped from 0 V to 0.690 V, read the pin after 6 us and
+then clocked the comparator twelve times at that reading saw the comparator's
+input node rise by 1.0 mV over the twelve decisions and the pin read 1.9 mV
+above its first reading 6 us later; the comparator's level lay 0.11 mV from
+that later reading, so the node was still settling there too.
+
+Fix: procedure.refine takes its centre from procedure.settled_reading, which
+reads the voltmeter after the sweep's settling and then every microsecond
+until two readings agree within 0.03 mV (at most 40 readings, else the
+refinement fails), and procedure.measure passes the sweep's settling to it.
+Tests in tests/test_procedure.py use a probe whose sense pin follows a force
+step with one time constant: 5 us leaves the refined level more than 5 mV off
+without the settled reading (the test fails then), and a pin that never
+settles fails. Neither comparator mode nor the measure bench has been run
+with the change yet.
 
 The flow bench under the project's parallel make
 ------------------------------------------------
