@@ -926,8 +926,13 @@ refinement fails), and procedure.measure passes the sweep's settling to it.
 Tests in tests/test_procedure.py use a probe whose sense pin follows a force
 step with one time constant: 5 us leaves the refined level more than 5 mV off
 without the settled reading (the test fails then), and a pin that never
-settles fails. Neither comparator mode nor the measure bench has been run
-with the change yet.
+settles fails. A scratch script on the same netlist at tt then ran
+procedure.refine itself at 0.690 and 0.695 V force on half 0 of read_snm, with
+the force held at vdd for 8 us before, the measure bench's window, steps and
+settling, and code 5: both levels fell inside their windows, at 1721.43 and
+1712.68 mV, 0.39 mV above the settled voltmeter readings (1721.04 mV earlier
+and 1712.28 mV after), with 11 readings for the two levels. Neither comparator
+mode nor the measure bench has been run with the change yet.
 
 The flow bench under the project's parallel make
 ------------------------------------------------
