@@ -173,7 +173,9 @@ points.
        trim drop (0.16 mV resolution). The reading is taken once the sense
        pin has settled: readings 1 us apart, after the sweep's settling, until
        two agree within 0.03 mV (at most 40), because the step from the
-       sweep's last level leaves the pin about 9 mV short after 5 us at tt.
+       sweep's last level leaves the pin about 9 mV short after 5 us at tt
+       (scratch run, schematic with the extracted comparator and col_tg;
+       design notes).
      - 48
    * - 6 cal curve
      - the same op on row 8 of the same column at the levels of step 4, read

@@ -175,8 +175,6 @@ class SlowSense(FakeProbe):
 
     def sense(self):
         final = super().sense()
-        if not hasattr(self, "tau"):
-            return final
         return final - (final - self.start_level) * math.exp(-(self.time - self.changed) / self.tau)
 
 
@@ -191,7 +189,7 @@ def test_settled_reading_waits_for_the_pin():
     probe.configure("hold_snm", 8, 0, 0, 0)
     probe.set_force(1.5)
     assert abs(procedure.settled_reading(probe, 5e-6) - final) < 0.1e-3
-    # 1 us readings after the first: from about 10 mV to under 0.03 mV a step takes six to eight
+    # 1 us readings after the first: from about 10 mV to under 0.03 mV a step takes six to nine
     assert 6 <= probe.points - 1 <= 9
 
 
