@@ -7,6 +7,7 @@ voltmeter and cable stay on the sense pin throughout.
 """
 
 import json
+import os
 import random
 import subprocess
 import sys
@@ -153,10 +154,14 @@ def main():
     if len(sys.argv) == 3 and sys.argv[1] == "--inverse":
         print(json.dumps(run_pattern(int(sys.argv[2]), cells)))
         return
-    # Each pattern runs in a process of its own, because the co-simulated logic cannot be loaded
-    # twice in one process.
+    # signoff gives each pattern a run of its own; by hand both run, each in a process of its own,
+    # because the co-simulated logic cannot be loaded twice in one process
+    chosen = os.environ.get("SIGNOFF_INVERSE")
+    if chosen is not None and chosen not in ("0", "1"):
+        raise SystemExit(f"SIGNOFF_INVERSE is {chosen!r}, expected 0 or 1")
+    patterns = (0, 1) if chosen is None else (int(chosen),)
     totals = {"misses": [], "reads": 0, "decisions": 0, "window": 0.0, "points": 0, "write_points": 0, "read_points": 0}
-    for inverse in (0, 1):
+    for inverse in patterns:
         done = subprocess.run([sys.executable, __file__, "--inverse", str(inverse)], capture_output=True, text=True)
         if done.returncode:
             sys.stderr.write(done.stdout[-2000:] + done.stderr[-4000:])
