@@ -33,9 +33,9 @@ def deck(vdd, header, probe):
              f".include {macro.ROOT / 'spice/snm_core.spice'}", *macro.comparator_includes(),
              f".include {probe}",
              f"vvdd vdd_src 0 dc {vdd}", "rvdd vdd_src vdd 0.5", f"vcell cell_src 0 dc {vdd}", "rcell cell_src vdd_cell 0.5",
-             f"vforce fsrc 0 dc {vdd / 2}", "rforce fsrc force 50", "cforce force 0 20p",
+             f"vforce fsrc 0 dc {vdd / 2}", "rforce fsrc force 50", "cforce force 0 100p",
              f"vref vrsrc 0 dc {vdd / 2}", "rref vrsrc vref 50",
-             "rmeter sense 0 10g", "cmeter sense 0 20p", "cout out 0 20f",
+             "rmeter sense 0 1g", "cmeter sense 0 100p", "cout out 0 20f",
              f"vclk clk_src 0 pulse(0 {vdd} {START - 50e-9} {edge} {edge} 49n 100n)", "rclk clk_src clk 50",
              f"vrst rst_src 0 pwl(0 0 40n 0 41n {vdd})", "rrst rst_src rst_n 50",
              f"vcfg cfg_src 0 pulse(0 {vdd} 60n {edge} {edge} 9n 20n 6)", "rcfg cfg_src cfg_clk 50"]

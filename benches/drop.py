@@ -24,7 +24,7 @@ def deck(vdd, header, stored):
     for half in (0, 1):
         node_in, node_out = ("il", "q") if half == 0 else ("ir", "qb")
         for row, name in ((snm.ROW, "cell"), (macro.CAL_ROW, "cal")):
-            lines += macro.line_alters(macro.target_lines("read_snm", row, snm.COLUMN, half), vdd)
+            lines += macro.line_alters(macro.target_lines("read_snm", row, snm.COLUMN, half, snm.METER), vdd)
             lines += [f"dc vforce 0 {vdd} {STEP}",
                       f"wrdata {name}_h{half}.txt v(sense) v({CELL}.{node_in}) v({CELL}.{node_out})"]
     lines += ["quit", ".endc", ".end"]

@@ -23,7 +23,8 @@ LINES = line_names()
 
 
 def target_lines(op, row=0, col=0, half=0, din=0):
-    """The settled line state of one configuration, as probe_ctrl's decoder gives it."""
+    """The settled line state of one configuration, as probe_ctrl's decoder gives it. In the SNM
+    ops din is the meter bit, which alone turns the pin TG on."""
     state = dict.fromkeys(LINES, 0)
     precharge_all = {f"pbl{c}": 1 for c in range(COLUMNS)} | {f"pblb{c}": 1 for c in range(COLUMNS)}
     state |= precharge_all
@@ -37,7 +38,7 @@ def target_lines(op, row=0, col=0, half=0, din=0):
     elif op == "read":
         state |= {f"cut{row}": 1, f"sns{row}": 1, f"csns{col}": 1, "hq": 1}
     else:
-        state |= {f"cut{row}": 1, f"frc{row}": 1, f"sns{row}": 1, f"csns{col}": 1, "pfrc": 1, "spin": 1,
+        state |= {f"cut{row}": 1, f"frc{row}": 1, f"sns{row}": 1, f"csns{col}": 1, "pfrc": 1, "spin": int(bool(din)),
                   "hq": int(not half), "hqb": int(bool(half))}
         state |= {f"cfrc{c}": 1 for c in range(COLUMNS)}
         if op != "hold_snm":

@@ -83,7 +83,7 @@ def deck(vdd, header, names):
     base = [line for line in base if not line.startswith("vl_") and not line.startswith("vforce ")]
     pwl = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
     lines = base + [f"vforce fsrc 0 pwl({pwl})"]
-    lines += macro.line_sources(macro.target_lines("read_snm", macro.CAL_ROW, COLUMN, 0), vdd)
+    lines += macro.line_sources(macro.target_lines("read_snm", macro.CAL_ROW, COLUMN, 0, snm.METER), vdd)
     lines += [".control", "set wr_singlescale", f"tran 1n {stop:.9g} 0 {MAX_STEP:g}",
               "wrdata settling.txt " + " ".join(f"v({node})" for node in names),
               "quit", ".endc", ".end"]

@@ -17,6 +17,8 @@ STEP = 0.005
 # the cal drop changes by tens of uV over the sweep and is interpolated at the cell's levels
 CAL_STEP = 0.02
 MODES = {"hold": "hold_snm", "read": "read_snm", "write": "write_snm"}
+# din of the SNM ops: the meter bit, set so that the sweeps read the sense pin
+METER = 1
 
 
 def checkerboard(row, column):
@@ -33,7 +35,7 @@ def deck(vdd, header, sweeps):
              *macro.comparator_includes(), f".include {macro.ROOT / 'spice/snm_core.spice'}",
              "vvdd vdd 0 dc {vdd}".format(vdd=vdd), "vvss vss 0 dc 0", f"vcell vdd_cell 0 dc {vdd}",
              "vforce fsrc 0 dc 0", "rforce fsrc force 50",
-             "rmeter sense 0 10g", "cmeter sense 0 20p",
+             "rmeter sense 0 1g", "cmeter sense 0 100p",
              f"vref vrsrc 0 dc {vdd / 2}", "rref vrsrc vref 50",
              "vclk clk 0 dc 0", "cout out 0 20f",
              *(f"v{pin} {pin} 0 dc 0" for pin in ["trim_sign", *macro.TRIMS]),
@@ -45,7 +47,7 @@ def deck(vdd, header, sweeps):
              ".control"]
     for name, (op, row, half, mode) in sweeps.items():
         wordline, bl, blb = bare_levels(mode, vdd)
-        lines += macro.line_alters(macro.target_lines(op, row, COLUMN, half), vdd)
+        lines += macro.line_alters(macro.target_lines(op, row, COLUMN, half, METER), vdd)
         lines += [f"alter vbwl dc = {wordline}", f"alter vbbl dc = {bl}", f"alter vbblb dc = {blb}",
                   f"dc vforce 0 {vdd} {CAL_STEP if row == macro.CAL_ROW else STEP}",
                   f"wrdata {name}.txt v(sense) v(bq) v(bqb)"]

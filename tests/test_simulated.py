@@ -8,8 +8,10 @@ from snmtester.simulated import SimulatedProbe
 STAND_IN = "tests/cases/stand_in_probe.spice"
 
 
-# the stand-in divides force to sense by 0.99 and loads force with 100 kOhm behind the 50 Ohm source
-SENSE_GAIN = 0.99 * 100e3 / (100e3 + 50)
+# the stand-in divides force to sense through 1 kOhm into 99 kOhm, beside the 1 GOhm meter, and
+# loads force with 100 kOhm behind the 50 Ohm source
+SHUNT = 1 / (1 / 99e3 + 1 / 1e9)
+SENSE_GAIN = SHUNT / (SHUNT + 1e3 + 50)
 
 
 def stand_in(folder, **options):
@@ -38,8 +40,8 @@ def test_deck_sources_and_loads(run_folder):
     deck = stand_in(run_folder).deck().splitlines()
     for line in ("rvdd vdd_drive vdd 0.5", "rvdd_cell vdd_cell_drive vdd_cell 0.5",
                  "vforce force_drive 0 dc 0 external", "rforce force_drive force 50",
-                 "cforce force 0 2e-11", "rvref vref_drive vref 50", "rsense sense 0 10000000000.0",
-                 "csense sense 0 2e-11", "cout out 0 2e-14", "vclk clk_drive 0 dc 0 external",
+                 "cforce force 0 1e-10", "rvref vref_drive vref 50", "rsense sense 0 1000000000.0",
+                 "csense sense 0 1e-10", "cout out 0 2e-14", "vclk clk_drive 0 dc 0 external",
                  "rclk clk_drive clk 50", "vdin din_drive 0 dc 0 external", "rdin din_drive din 50"):
         assert line in deck
     externals = [line.split()[0] for line in deck if line.endswith("dc 0 external")]
@@ -109,6 +111,7 @@ def test_sweep_on_stand_in(run_folder):
     with stand_in(run_folder) as probe:
         probe.reset()
         forces = [0.2, 0.9, 1.6, 1.1, 0.0]
-        curve = procedure.sweep(probe, "hold_snm", 2, 1, 0, forces, settle=1e-6)
+        # 1 kOhm into the 100 pF pin is 0.1 us, so 2 us leaves under 10 uV of a 1.6 V step
+        curve = procedure.sweep(probe, "hold_snm", 2, 1, 0, forces, settle=2e-6)
         assert list(curve.outputs) == pytest.approx([SENSE_GAIN * force for force in forces], abs=1e-5)
         assert probe.points == len(forces)
