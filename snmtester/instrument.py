@@ -59,29 +59,64 @@ def trim_pins(code):
 
 class Probe(ABC):
     settle = 5e-6
+    # wait after the meter bit clears, for the on-chip sense node to recover from the pin TG's
+    # charge; a set meter bit needs none beyond the reading's own settling
+    meter_clear_wait = 1e-6
 
     def __init__(self):
         self.decisions = 0
         self.points = 0
+        self.meter = False
+        self.config = None
 
     @property
     @abstractmethod
     def vdd(self):
         ...
 
+    @property
+    def vdd_cell(self):
+        """The array's supply, at or below vdd; the force never goes above it."""
+        return self.vdd
+
     def configure(self, op, row, col, half=0, din=0):
-        self.apply_config(config_pins(op, row, col, half, din))
+        """In the SNM ops din is the meter bit, which the probe keeps itself (set_meter)."""
+        if op in SNM_OPS:
+            if din:
+                raise ValueError(f"din carries the meter bit in {op}; use set_meter")
+            din = int(self.meter)
+        pins = config_pins(op, row, col, half, din)
+        self.apply_config(pins)
+        self.config = (op, row, col, half, din)
+
+    def set_meter(self, on):
+        """Pin TG on (voltmeter readings) or off (comparator decisions) in the SNM ops. Only
+        the pin TG moves, on the next cfg_clk edge."""
+        on = bool(on)
+        if on == self.meter:
+            return
+        self.meter = on
+        if self.config is not None and self.config[0] in SNM_OPS:
+            op, row, col, half, _ = self.config
+            self.config = (op, row, col, half, int(on))
+            self.apply_meter(config_pins(op, row, col, half, int(on)))
+            if not on:
+                self.wait(self.meter_clear_wait)
 
     def set_trim(self, code):
         self.apply_trim(trim_pins(code))
 
     def set_force(self, volts):
-        self.apply_level("force", self.level(volts))
+        volts = self.level(volts)
+        if volts > self.vdd_cell + 1e-9:
+            raise ValueError(f"a force of {volts} V lies above the cell supply of {self.vdd_cell} V")
+        self.apply_level("force", volts)
 
     def set_vref(self, volts):
         self.apply_level("vref", self.level(volts))
 
     def read_sense(self, settle=None):
+        self.set_meter(True)
         value = self.measure_sense(self.settle if settle is None else settle)
         self.points += 1
         return value
@@ -89,6 +124,7 @@ class Probe(ABC):
     def decide(self, count):
         if int(count) != count or count < 1:
             raise ValueError(f"decision count must be a positive integer, got {count}")
+        self.set_meter(False)
         answers = [bool(answer) for answer in self.run_decisions(int(count))]
         if len(answers) != count:
             raise RuntimeError(f"asked for {count} decisions, got {len(answers)}")
@@ -112,6 +148,11 @@ class Probe(ABC):
     @abstractmethod
     def apply_config(self, pins):
         ...
+
+    def apply_meter(self, pins):
+        """The configuration with a new meter bit; an instrument that can strobe one cfg_clk edge
+        alone does so here."""
+        self.apply_config(pins)
 
     @abstractmethod
     def apply_trim(self, pins):

@@ -19,6 +19,8 @@ OUT_LOAD = 20e-15
 
 CLOCK_HALF = 50e-9
 CONFIG_EDGES = 4
+# probe_ctrl moves the pin TG alone on the edge that registers the meter bit
+METER_EDGES = 1
 # pins that reach only the adc bridges into probe_ctrl's co-simulation
 LOGIC_PINS = PINS[PINS.index("rst_n"):]
 
@@ -41,6 +43,7 @@ class SimulatedProbe(Probe):
         core="spice/snm_core.spice",
         probe="spice/snm_probe.spice",
         vdd=None,
+        vdd_cell=None,
         temp=27.0,
         corner="tt",
         options="reltol=1e-4",
@@ -76,6 +79,10 @@ class SimulatedProbe(Probe):
                 + ([f".option {options}"] if options else [])
             )
 
+        self.cell_supply = self.supply if vdd_cell is None else float(vdd_cell)
+        if not 0 < self.cell_supply <= self.supply:
+            raise ValueError(f"a cell supply of {self.cell_supply} V must lie above 0 and at or below vdd, {self.supply} V")
+
         if netlist is None:
             netlist = os.environ.get("SIGNOFF_NETLIST") or [
                 path for path in project_cells(self.root) if path.is_file()
@@ -88,6 +95,10 @@ class SimulatedProbe(Probe):
     def vdd(self):
         return self.supply
 
+    @property
+    def vdd_cell(self):
+        return self.cell_supply
+
     def deck(self):
         lines = ["snm probe on the simulated tester", self.header]
         for path in self.netlists:
@@ -99,7 +110,7 @@ class SimulatedProbe(Probe):
         lines += [
             f"vvdd vdd_drive 0 {self.supply}",
             f"rvdd vdd_drive vdd {SUPPLY_IMPEDANCE}",
-            f"vvdd_cell vdd_cell_drive 0 {self.supply}",
+            f"vvdd_cell vdd_cell_drive 0 {self.cell_supply}",
             f"rvdd_cell vdd_cell_drive vdd_cell {SUPPLY_IMPEDANCE}",
             "vforce force_drive 0 dc 0 external",
             f"rforce force_drive force {FORCE_IMPEDANCE}",
@@ -182,6 +193,11 @@ class SimulatedProbe(Probe):
         self.drive(pins)
         self.session.advance(self.config_period / 2)
         self.config_clock(CONFIG_EDGES)
+
+    def apply_meter(self, pins):
+        self.drive(pins)
+        self.session.advance(self.config_period / 2)
+        self.config_clock(METER_EDGES)
 
     def apply_trim(self, pins):
         self.drive(pins)

@@ -115,3 +115,58 @@ def test_probe_checks_levels_and_counts():
             probe.set_vref(volts)
     with pytest.raises(ValueError):
         probe.decide(0)
+
+
+def configs(probe):
+    return [entry[1] for entry in probe.log if entry[0] == "config"]
+
+
+def test_meter_set_for_readings_and_cleared_for_decisions():
+    probe = Recorder([True, True])
+    probe.configure("read_snm", 3, 2, 1)
+    assert configs(probe)[-1]["din"] == 0
+    probe.read_sense()
+    assert configs(probe)[-1]["din"] == 1 and len(configs(probe)) == 2
+    # the rest of the configuration stays as it was
+    assert {pin: bit for pin, bit in configs(probe)[-1].items() if pin != "din"} == \
+        {pin: bit for pin, bit in configs(probe)[0].items() if pin != "din"}
+    probe.read_sense()
+    assert len(configs(probe)) == 2
+    probe.decide(2)
+    assert configs(probe)[-1]["din"] == 0
+    assert probe.log[-1] == ("wait", probe.meter_clear_wait)
+    probe.decide(1)
+    assert len(configs(probe)) == 3
+
+
+def test_meter_follows_into_the_next_snm_op():
+    probe = Recorder([True])
+    probe.read_sense()
+    assert configs(probe) == []
+    probe.configure("hold_snm", 8, 0)
+    assert configs(probe)[-1]["din"] == 1
+
+
+def test_din_stays_data_outside_the_snm_ops():
+    probe = Recorder([True])
+    probe.configure("write", 2, 3, 0, 1)
+    probe.read_sense()
+    probe.decide(1)
+    assert len(configs(probe)) == 1 and configs(probe)[0]["din"] == 1
+    with pytest.raises(ValueError, match="meter"):
+        probe.configure("write_snm", 2, 3, 0, 1)
+
+
+class LowCell(Recorder):
+    vdd_cell = 1.62
+
+
+def test_force_above_the_cell_supply_is_refused():
+    probe = LowCell([True])
+    probe.set_force(1.62)
+    with pytest.raises(ValueError, match="cell supply"):
+        probe.set_force(1.63)
+    assert probe.log[-1] == ("force", 1.62)
+    # vref belongs to the comparator, on vdd
+    probe.set_vref(1.75)
+    assert probe.log[-1] == ("vref", 1.75)

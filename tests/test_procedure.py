@@ -153,9 +153,10 @@ def test_held_offset_outside_its_window_fails():
 def test_trim_and_held_offset_wait_as_told():
     probe = FakeProbe(noise=1e-6)
     procedure.trim(probe, settle=20e-6)
-    assert probe.time == pytest.approx(20e-6)
+    # the reading, then the meter bit cleared for the decisions
+    assert probe.time == pytest.approx(20e-6 + probe.meter_clear_wait)
     procedure.held_offset(probe, level=0.3, settle=6e-6)
-    assert probe.time == pytest.approx(26e-6)
+    assert probe.time == pytest.approx(26e-6 + 2 * probe.meter_clear_wait)
     assert probe.force == pytest.approx(0.3)
 
 

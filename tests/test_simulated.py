@@ -115,3 +115,33 @@ def test_sweep_on_stand_in(run_folder):
         curve = procedure.sweep(probe, "hold_snm", 2, 1, 0, forces, settle=2e-6)
         assert list(curve.outputs) == pytest.approx([SENSE_GAIN * force for force in forces], abs=1e-5)
         assert probe.points == len(forces)
+
+
+def test_cell_supply_of_its_own(run_folder):
+    probe = stand_in(run_folder, vdd=1.98, vdd_cell=1.62)
+    deck = probe.deck().splitlines()
+    assert "vvdd vdd_drive 0 1.98" in deck and "vvdd_cell vdd_cell_drive 0 1.62" in deck
+    assert probe.vdd == 1.98 and probe.vdd_cell == 1.62
+    with pytest.raises(ValueError, match="cell supply"):
+        probe.set_force(1.7)
+
+
+@pytest.mark.parametrize("vdd_cell", [1.9, 0.0])
+def test_cell_supply_above_vdd_or_at_zero_is_refused(run_folder, vdd_cell):
+    with pytest.raises(ValueError, match="cell supply"):
+        stand_in(run_folder, vdd=1.8, vdd_cell=vdd_cell)
+
+
+def test_meter_change_takes_one_cfg_clk_edge(run_folder):
+    with stand_in(run_folder, config_period=20e-9) as probe:
+        probe.reset()
+        probe.configure("hold_snm", 8, 1)
+        start = probe.session.time
+        probe.set_meter(True)
+        # half a period to set din up, then one cfg_clk period
+        assert probe.session.time - start == pytest.approx(30e-9, rel=1e-6)
+        assert probe.session.voltage("din") == pytest.approx(1.8, abs=1e-3)
+        start = probe.session.time
+        probe.set_meter(False)
+        assert probe.session.time - start == pytest.approx(30e-9 + probe.meter_clear_wait, rel=1e-6)
+        assert probe.session.voltage("din") == pytest.approx(0.0, abs=1e-3)
