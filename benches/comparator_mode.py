@@ -97,14 +97,14 @@ def main():
             # every measurement destroys the row's data, so the row is written before each
             procedure.write_row(probe, row, values)
             before = probe.decisions
-            coarse = procedure.levels(vdd, measure.COARSE_STEP)
+            coarse = procedure.levels(probe.vdd_cell, measure.COARSE_STEP)
             rough = {half: procedure.sweep(probe, op, row, column, half, coarse, SETTLE) for half in (0, 1)}
             left_corners, right_corners = procedure.corners(op, rough[0], rough[1])
-            forces = measure.fine_levels(vdd, [*left_corners, *right_corners])
+            forces = measure.fine_levels(probe.vdd_cell, [*left_corners, *right_corners])
             try:
                 result = procedure.measure(probe, op, row, column, forces, refine_points=measure.REFINE_POINTS,
                                            drop=shift, window=measure.WINDOW, steps=measure.STEPS,
-                                           count=1, settle=SETTLE,
+                                           count=1, settle=SETTLE, cal_forces=coarse,
                                            record=lambda raw, cal, mode=mode: measure.write_curves(
                                                folder / f"curves_{mode}.txt", raw, cal))
             except ValueError as error:

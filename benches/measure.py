@@ -54,9 +54,14 @@ def fine_levels(vdd, positions):
 
 
 def write_curves(path, raw, cal):
-    """Both halves' raw and cal curves, one force level a line, for a run whose SNM fails."""
-    columns = [raw[0].inputs, raw[0].outputs, raw[1].outputs, cal[0].outputs, cal[1].outputs]
-    numpy.savetxt(path, numpy.column_stack(columns), fmt="%.7f", header="force raw_left raw_right cal_left cal_right")
+    """Both halves' raw curves, one force level a line, then the cal curves at their own levels,
+    for a run whose SNM fails."""
+    columns = [raw[0].inputs, raw[0].outputs, raw[1].outputs]
+    with open(path, "w") as table:
+        numpy.savetxt(table, numpy.column_stack(columns), fmt="%.7f", header="force raw_left raw_right")
+        for half in (0, 1):
+            numpy.savetxt(table, numpy.column_stack([cal[half].inputs, cal[half].outputs]), fmt="%.7f",
+                          header=f"force cal_{'left' if half == 0 else 'right'}")
 
 
 def main():
@@ -70,14 +75,14 @@ def main():
         trimmed = procedure.trim(probe, col=COLUMN, count=1, settle=TRIM_SETTLE)
         procedure.write_row(probe, ROW, values)
 
-        coarse = procedure.levels(vdd, COARSE_STEP)
+        coarse = procedure.levels(probe.vdd_cell, COARSE_STEP)
         rough = {half: procedure.sweep(probe, "read_snm", ROW, COLUMN, half, coarse, SETTLE) for half in (0, 1)}
         left_corners, right_corners = procedure.corners("read_snm", rough[0], rough[1])
-        forces = fine_levels(vdd, [*left_corners, *right_corners])
+        forces = fine_levels(probe.vdd_cell, [*left_corners, *right_corners])
 
         result = procedure.measure(probe, "read_snm", ROW, COLUMN, forces, refine_points=REFINE_POINTS,
                                    drop=trimmed.drop, window=WINDOW, steps=STEPS, count=1, settle=SETTLE,
-                                   record=lambda raw, cal: write_curves(folder / "curves.txt", raw, cal))
+                                   cal_forces=coarse, record=lambda raw, cal: write_curves(folder / "curves.txt", raw, cal))
         decisions, points = probe.decisions, probe.points
         time_points = probe.time_points
 
@@ -85,6 +90,7 @@ def main():
     print(f"read_snm_mv = {result.snm * 1e3:.3f}")
     print(f"read_bare_snm_mv = {bare * 1e3:.3f}")
     print(f"read_error_pct = {butterfly.error_pct(result.snm, bare):.4f}")
+    print(f"cal_flagged = {len(result.flagged)}")
     print(f"decisions = {decisions}")
     print(f"voltmeter_points = {points}")
     print(f"time_points = {time_points}")

@@ -166,6 +166,8 @@ def deck(vdd, header, names):
     sources = macro.line_sources(macro.target_lines("read_snm", macro.CAL_ROW, COLUMN, 0, snm.METER), vdd)
     lines += [source for source in sources if not source.startswith("vl_spin ")]
     lines += [f"vl_spin l_spin 0 pwl({pwl(line)})"]
+    # three nodes kept, so that a run of milliseconds stays small in memory
+    lines += [".save v(sense) " + " ".join(f"v({node})" for node in names)]
     lines += [".control", "set wr_singlescale", f"tran 1n {stop:.9g} 0 {MAX_STEP:g}",
               "wrdata settling.txt v(sense) " + " ".join(f"v({node})" for node in names),
               "quit", ".endc", ".end"]

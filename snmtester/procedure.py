@@ -16,13 +16,30 @@ SNM = {
 }
 
 WRITE_TIME = 200e-9
-# a refined level waits until two voltmeter readings SETTLE_INTERVAL apart differ by no more
-# than SETTLE_TOLERANCE, at most SETTLE_READINGS readings after the first
+# A settled reading extrapolates three readings SETTLE_INTERVAL apart as one exponential and
+# stops once two estimates agree within SETTLE_TOLERANCE, or a move falls under SETTLE_FLOOR.
+# The interval doubles while successive moves shrink by less than FAST_RATIO, because the
+# extrapolation then rests on moves too small to tell apart from the meter's noise.
 SETTLE_INTERVAL = 1e-6
-SETTLE_TOLERANCE = 0.03e-3
-SETTLE_READINGS = 40
+SETTLE_TOLERANCE = 0.05e-3
+SETTLE_FLOOR = 2e-6
+SETTLE_READINGS = 16
+FAST_RATIO = 0.7
+# a pin slower than this is not waited for: the level goes to the comparator with the meter
+# bit cleared (set from the settling bench at ss_cold, design notes)
+LONGEST_TAU = 40e-6
 
-Measurement = namedtuple("Measurement", "snm left right raw cal decisions points")
+Measurement = namedtuple("Measurement", "snm left right raw cal flagged decisions points")
+Reading = namedtuple("Reading", "value tau")
+
+
+class SlowPin(ValueError):
+    """The sense pin settles with a time constant beyond what the procedure waits for."""
+
+    def __init__(self, estimate, tau):
+        super().__init__(f"the sense pin settles with a time constant of {tau * 1e6:.3g} us")
+        self.estimate = estimate
+        self.tau = tau
 Trimmed = namedtuple("Trimmed", "code fraction calls drop")
 
 
@@ -41,7 +58,7 @@ def trim(probe, col=0, count=32, settle=None):
     probe.set_vref(probe.vdd / 2)
     # The comparator sees vdd/2 less the cal path drop against vref = vdd/2, so the code
     # also cancels that drop. It is read on the voltmeter here and taken off refined levels.
-    drop = probe.vdd / 2 - probe.read_sense(settle)
+    drop = probe.vdd / 2 - settled_reading(probe, settle).value
 
     def at_code(code):
         probe.set_trim(code)
@@ -59,7 +76,7 @@ def held_offset(probe, col=0, level=None, window=0.02, steps=8, count=1, settle=
     of the drop."""
     probe.configure("hold_snm", CAL_ROW, col, 0, 0)
     probe.set_force(probe.vdd / 2 if level is None else level)
-    reading = probe.read_sense(settle)
+    reading = settled_reading(probe, settle).value
     found = comparator_level(probe, reading, window, steps, count)
     if found is None:
         raise ValueError(f"comparator level on the cal path lies outside the {window * 1e3:.3g} mV window")
@@ -96,19 +113,67 @@ def sweep(probe, op, row, col, half, forces, settle=None):
 
 
 def settled_reading(probe, settle=None, tolerance=SETTLE_TOLERANCE, interval=SETTLE_INTERVAL,
-                    readings=SETTLE_READINGS):
-    """Voltmeter reading once two readings interval apart differ by no more than tolerance. The
-    first is taken settle after the last change, as in a sweep."""
-    reading = probe.read_sense(settle)
+                    readings=SETTLE_READINGS, longest=LONGEST_TAU, floor=SETTLE_FLOOR):
+    """Final level of the sense pin after a force change, and its time constant.
+
+    Readings taken interval apart move by m1, then m2. With r = m2 / m1 between 0 and 1 the pin
+    is one exponential, tau = interval / ln(1 / r), and m2 r / (1 - r) is still to come. The
+    first is taken settle after the last change, as in a sweep. Raises SlowPin where tau exceeds
+    longest."""
+    values = [probe.read_sense(settle), probe.read_sense(interval), probe.read_sense(interval)]
+    estimate, tau = None, 0.0
     for _ in range(readings):
-        later = probe.read_sense(interval)
-        if abs(later - reading) <= tolerance:
-            return later
-        reading = later
+        early, late = values[-2] - values[-3], values[-1] - values[-2]
+        if abs(late) <= floor:
+            return Reading(values[-1], tau)
+        ratio = late / early if early else math.inf
+        if 0 < ratio < 1:
+            tau = interval / math.log(1 / ratio)
+            latest = values[-1] + late * ratio / (1 - ratio)
+            if tau > longest:
+                raise SlowPin(latest, tau)
+            if estimate is not None and abs(latest - estimate) <= tolerance:
+                return Reading(latest, tau)
+            estimate = latest
+            if ratio > FAST_RATIO:
+                interval *= 2
+                values = [values[-1], probe.read_sense(interval)]
+                estimate = None
+        else:
+            estimate = None
+        values.append(probe.read_sense(interval))
     raise ValueError(
-        f"the sense reading still moved by more than {tolerance * 1e3:.3g} mV in {interval * 1e6:.3g} us "
-        f"after {readings} readings"
+        f"the sense reading still moved by {abs(values[-1] - values[-2]) * 1e3:.3g} mV in "
+        f"{interval * 1e6:.3g} us after {readings} extrapolations"
     )
+
+
+def cal_sweep(probe, op, col, half, forces, drop=0.0, window=0.01, steps=7, count=8, settle=None):
+    """Cal curve from settled readings. A level whose pin is too slow to wait for is read by the
+    comparator within window of the force, where the on-chip node settles fast.
+    Where that level falls outside the window too, the node has not settled either (inside the
+    ss_cold dead band), and the level is flagged and left out. Returns the curve and the
+    flagged levels."""
+    probe.configure(op, CAL_ROW, col, half, 0)
+    kept, readings, flagged = [], [], []
+    for force in forces:
+        probe.set_force(force)
+        try:
+            reading = settled_reading(probe, settle).value
+        except SlowPin:
+            probe.wait(probe.settle if settle is None else settle)
+            # the comparator's level is the sense level plus drop, and the cal path's own drop
+            # is about drop too, so the level lies near the force
+            level = comparator_level(probe, force, window, steps, count)
+            if level is None:
+                flagged.append(float(force))
+                continue
+            reading = level - drop
+        kept.append(float(force))
+        readings.append(reading)
+    if len(kept) < 2:
+        raise ValueError(f"cal sweep kept {len(kept)} of {len(forces)} levels")
+    return Curve(numpy.asarray(kept), numpy.asarray(readings)), flagged
 
 
 def refine(probe, data, indices, drop=0.0, window=0.01, steps=7, count=8, settle=None):
@@ -119,7 +184,11 @@ def refine(probe, data, indices, drop=0.0, window=0.01, steps=7, count=8, settle
     outputs = numpy.array(data.outputs, dtype=float)
     for index in sorted(set(indices)):
         probe.set_force(data.inputs[index])
-        centre = settled_reading(probe, settle) + drop
+        try:
+            centre = settled_reading(probe, settle).value + drop
+        except SlowPin as slow:
+            # the extrapolation from the first readings is the best centre there is
+            centre = slow.estimate + drop
         level = comparator_level(probe, centre, window, steps, count)
         if level is None:
             raise ValueError(
@@ -148,14 +217,31 @@ def corners(op, left, right):
     return [square.left[0] for square in found], [square.right[1] for square in found]
 
 
+def setting_square(op, left, right):
+    """The square that sets the SNM: the smaller lobe's, or the write square."""
+    if op == "write_snm":
+        return butterfly.write_square(left, right)
+    return min(butterfly.squares(left, right).values(), key=lambda square: square.side)
+
+
+def flagged_corners(op, left, right, flagged, spacing):
+    """Coordinates of the setting square's corners that lie within spacing of a flagged cal
+    level, where the cal curve is interpolated across the gap."""
+    square = setting_square(op, left, right)
+    coordinates = [*square.left, *square.right]
+    return sorted({float(c) for c in coordinates for level in flagged if abs(c - level) < spacing})
+
+
 def measure(
     probe, op, row, col, forces, refine_points=2, drop=0.0, window=0.01, steps=7, count=8,
-    settle=None, record=None,
+    settle=None, record=None, cal_forces=None,
 ):
-    """record, where given, is called with the raw and cal curves before the SNM is taken."""
+    """The cal curve is taken at cal_forces (forces unless given) from settled readings. record,
+    where given, is called with the raw and cal curves before the SNM is taken."""
     if op not in SNM_OPS:
         raise ValueError(f"{op} is not an SNM op")
     decisions, points = probe.decisions, probe.points
+    cal_forces = numpy.asarray(forces if cal_forces is None else cal_forces, dtype=float)
 
     raw = {half: sweep(probe, op, row, col, half, forces, settle) for half in (0, 1)}
     if refine_points:
@@ -165,17 +251,24 @@ def measure(
             indices = nearest(forces, positions[half], refine_points)
             raw[half] = refine(probe, raw[half], indices, drop, window, steps, count, settle)
 
-    cal = {half: sweep(probe, op, CAL_ROW, col, half, forces, settle) for half in (0, 1)}
+    cal, flagged = {}, {}
+    for half in (0, 1):
+        cal[half], flagged[half] = cal_sweep(probe, op, col, half, cal_forces, drop, window, steps, count, settle)
     if record is not None:
         record(raw, cal)
     left = Cal(*cal[0]).subtract(raw[0])
     right = Cal(*cal[1]).subtract(raw[1])
+    spacing = numpy.diff(numpy.unique(cal_forces)).max() if cal_forces.size > 1 else 0.0
+    near = flagged_corners(op, left, right, flagged[0] + flagged[1], spacing)
+    if near:
+        raise ValueError(f"the square's corner at {near[0]:.4g} V lies next to a flagged cal level")
     return Measurement(
         SNM[op](left, right),
         left,
         right,
         raw,
         cal,
+        sorted(flagged[0] + flagged[1]),
         probe.decisions - decisions,
         probe.points - points,
     )

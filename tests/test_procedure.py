@@ -26,7 +26,8 @@ def test_trim_cancels_offset_and_reads_path_drop():
     assert probe.code == result.code
     assert probe.configs[0] == ("hold_snm", 8, 0)
     assert probe.decisions == 32 * result.calls
-    assert probe.points == 1
+    # a pin that settles at once takes the three readings of one settled reading
+    assert probe.points == 3
 
 
 def test_trim_out_of_range_is_reported():
@@ -55,8 +56,10 @@ def test_measure_recovers_snm(op):
         for half in (0, 1)
     )
     assert 0 < changed <= refined_points(op, forces)
-    # a refined level takes two readings on this probe, which settles at once
-    assert result.points == 4 * forces.size + 2 * refined_points(op, forces)
+    # on this probe, which settles at once, a settled reading takes three readings: one for
+    # each raw level, three for each cal level and each refined level
+    assert result.points == 8 * forces.size + 3 * refined_points(op, forces)
+    assert result.flagged == []
     assert result.decisions == refined_points(op, forces) * 7 * 8
     assert probe.decisions - decisions == result.decisions
     assert probe.points - points == result.points
@@ -153,53 +156,123 @@ def test_held_offset_outside_its_window_fails():
 def test_trim_and_held_offset_wait_as_told():
     probe = FakeProbe(noise=1e-6)
     procedure.trim(probe, settle=20e-6)
-    # the reading, then the meter bit cleared for the decisions
-    assert probe.time == pytest.approx(20e-6 + probe.meter_clear_wait)
+    # the settled reading, then the meter bit cleared for the decisions
+    interval = procedure.SETTLE_INTERVAL
+    assert probe.time == pytest.approx(20e-6 + 2 * interval + probe.meter_clear_wait)
     procedure.held_offset(probe, level=0.3, settle=6e-6)
-    assert probe.time == pytest.approx(26e-6 + 2 * probe.meter_clear_wait)
+    assert probe.time == pytest.approx(26e-6 + 4 * interval + 2 * probe.meter_clear_wait)
     assert probe.force == pytest.approx(0.3)
 
 
 class SlowSense(FakeProbe):
     """The sense pin follows a force change with one time constant, as the cell's output does
-    through the sense TGs into the voltmeter's cable."""
+    through the sense TGs into the voltmeter's cable. With the meter bit cleared the on-chip node
+    carries no cable and settles with node_tau."""
 
-    def __init__(self, tau, **settings):
+    def __init__(self, tau, node_tau=None, **settings):
         super().__init__(**settings)
         self.tau = tau
-        self.start_level, self.changed = 0.0, 0.0
+        self.node_tau = tau / 100 if node_tau is None else node_tau
+        self.start_level, self.changed, self.active_tau = 0.0, 0.0, tau
+
+    def anchor(self):
+        # the level reached under the time constant that held until now
+        self.start_level, self.changed = self.sense(), self.time
+        self.active_tau = self.tau if self.meter else self.node_tau
 
     def apply_level(self, pin, volts):
         if pin == "force":
-            self.start_level, self.changed = self.sense(), self.time
+            self.anchor()
         super().apply_level(pin, volts)
+
+    def apply_meter(self, pins):
+        self.anchor()
+        super().apply_meter(pins)
 
     def sense(self):
         final = super().sense()
-        return final - (final - self.start_level) * math.exp(-(self.time - self.changed) / self.tau)
+        return final - (final - self.start_level) * math.exp(-(self.time - self.changed) / self.active_tau)
 
 
-def test_settled_reading_waits_for_the_pin():
+def stepped(tau, force=1.5, **settings):
+    probe = SlowSense(tau, **settings)
+    probe.configure("hold_snm", 8, 0, 0, 0)
+    probe.set_force(force)
+    return probe, force - FakeProbe().path_drop(force)
+
+
+def test_settled_reading_extrapolates_one_exponential():
     # a 1.5 V step with a 1 us time constant: 5 us leaves about 10 mV to go
-    final = 1.5 - FakeProbe().path_drop(1.5)
-    early = SlowSense(1e-6)
-    early.configure("hold_snm", 8, 0, 0, 0)
-    early.set_force(1.5)
+    early, final = stepped(1e-6)
     assert final - early.read_sense(5e-6) > 5e-3
-    probe = SlowSense(1e-6)
+    probe, final = stepped(1e-6)
+    reading = procedure.settled_reading(probe, 5e-6)
+    assert reading.value == pytest.approx(final, abs=1e-6)
+    assert reading.tau == pytest.approx(1e-6, rel=1e-6)
+    # three readings give the first estimate and a fourth the second, which agrees with it
+    assert probe.points == 4
+
+
+@pytest.mark.parametrize("tau", [4e-6, 30e-6])
+def test_settled_reading_doubles_its_interval_for_a_slow_pin(tau):
+    probe, final = stepped(tau)
+    reading = procedure.settled_reading(probe, 5e-6)
+    assert reading.value == pytest.approx(final, abs=1e-6)
+    assert reading.tau == pytest.approx(tau, rel=1e-6)
+    # the moves 1 us apart shrink by less than FAST_RATIO, so the interval doubles
+    assert probe.time - probe.changed > 5e-6 + 4 * procedure.SETTLE_INTERVAL
+
+
+@pytest.mark.parametrize("force", [0.3, 1.5])
+def test_settled_reading_of_a_falling_pin(force):
+    probe, _ = stepped(2e-6, force=1.7)
+    probe.read_sense(50e-6)
+    probe.set_force(force)
+    final = force - FakeProbe().path_drop(force)
+    reading = procedure.settled_reading(probe, 5e-6)
+    assert reading.value == pytest.approx(final, abs=1e-6)
+    assert reading.tau == pytest.approx(2e-6, rel=1e-6)
+
+
+def test_settled_reading_of_a_pin_too_slow_raises_with_its_estimate():
+    probe, final = stepped(200e-6)
+    with pytest.raises(procedure.SlowPin) as caught:
+        procedure.settled_reading(probe, 5e-6)
+    assert caught.value.tau == pytest.approx(200e-6, rel=1e-6)
+    assert caught.value.estimate == pytest.approx(final, abs=1e-6)
+    # it gives up on the first three readings, without waiting
+    assert probe.points == 3
+
+
+class Drifting(SlowSense):
+    """A pin that drifts at a rate that grows with time (rate in V/s, growth in V/s**2) and so
+    never settles."""
+
+    def __init__(self, rate, growth):
+        super().__init__(1e-6)
+        self.rate, self.growth = rate, growth
+
+    def sense(self):
+        elapsed = self.time - self.changed
+        return FakeProbe.sense(self) + self.rate * elapsed + self.growth * elapsed ** 2
+
+
+def drifting(rate, growth):
+    probe = Drifting(rate, growth)
     probe.configure("hold_snm", 8, 0, 0, 0)
     probe.set_force(1.5)
-    assert abs(procedure.settled_reading(probe, 5e-6) - final) < 0.1e-3
-    # 1 us readings after the first: from about 10 mV to under 0.03 mV a step takes six to nine
-    assert 6 <= probe.points - 1 <= 9
+    return probe
 
 
 def test_settled_reading_that_never_settles_fails():
-    probe = SlowSense(1e-3)
-    probe.configure("hold_snm", 8, 0, 0, 0)
-    probe.set_force(1.5)
     with pytest.raises(ValueError, match="still moved"):
-        procedure.settled_reading(probe, 5e-6)
+        procedure.settled_reading(drifting(0.0, 1e9), 5e-6)
+
+
+def test_settled_reading_of_a_steady_drift_is_a_slow_pin():
+    # 1 mV/us, moves that do not shrink: a time constant far beyond any wait
+    with pytest.raises(procedure.SlowPin):
+        procedure.settled_reading(drifting(1e3, 0.0), 5e-6)
 
 
 def test_refine_after_a_large_step_reads_the_settled_level():
@@ -212,3 +285,84 @@ def test_refine_after_a_large_step_reads_the_settled_level():
     rough = procedure.sweep(probe, "read_snm", 1, 1, 0, forces, settle=40e-6)
     kept = procedure.refine(probe, rough, [10], drop=trimmed.drop, window=0.005, steps=8, settle=5e-6)
     assert kept.outputs[10] == pytest.approx(rough.outputs[10], abs=0.3e-3)
+
+
+class BandSense(SlowSense):
+    """A cal path whose cell-size TGs lose their overdrive in a band of levels: inside pin_band
+    the pin settles with a time constant of 200 us, and inside node_band the on-chip node is slow
+    too. The cell rows settle fast."""
+
+    def __init__(self, pin_band, node_band, **settings):
+        super().__init__(1e-6, node_tau=10e-9, **settings)
+        self.pin_band, self.node_band = pin_band, node_band
+
+    def anchor(self):
+        super().anchor()
+        cal = self.state()[1] == 8
+        inside = lambda band: cal and band[0] < self.force < band[1]
+        if self.meter:
+            self.active_tau = 200e-6 if inside(self.pin_band) else 1e-6
+        else:
+            self.active_tau = 50e-6 if inside(self.node_band) else 10e-9
+
+    def apply_level(self, pin, volts):
+        if pin == "force":
+            SlowSense.anchor(self)
+            FakeProbe.apply_level(self, pin, volts)
+            self.anchor()
+        else:
+            super().apply_level(pin, volts)
+
+
+def test_cal_sweep_reads_slow_levels_with_the_comparator_and_flags_the_band():
+    probe = BandSense((0.71, 0.87), (0.79, 0.85), noise=1e-6)
+    trimmed = procedure.trim(probe, settle=20e-6)
+    forces = procedure.levels(probe.vdd, 0.02)
+    curve, flagged = procedure.cal_sweep(probe, "read_snm", 2, 0, forces, drop=trimmed.drop,
+                                         window=0.01, steps=9, settle=5e-6)
+    assert flagged == pytest.approx([0.80, 0.82, 0.84])
+    assert curve.inputs.size == forces.size - 3
+    truth = curve.inputs - probe.path_drop(curve.inputs)
+    # settled readings within a few microvolts, comparator levels within half a trim code
+    # (0.2 mV) and the 40 uV resolution, against a cal drop of 12 to 18 mV
+    fast = (curve.inputs < 0.71) | (curve.inputs > 0.87)
+    assert numpy.abs(curve.outputs - truth)[fast].max() < 5e-6
+    assert numpy.abs(curve.outputs - truth).max() < 0.25e-3
+    compared = (curve.inputs > 0.71) & (curve.inputs < 0.87)
+    assert numpy.count_nonzero(compared) == 5
+
+
+def test_cal_sweep_that_keeps_too_few_levels_fails():
+    probe = BandSense((-1.0, 3.0), (-1.0, 3.0), noise=1e-6)
+    with pytest.raises(ValueError, match="kept 0"):
+        procedure.cal_sweep(probe, "read_snm", 2, 0, [0.3, 0.8, 1.5], settle=5e-6)
+
+
+@pytest.mark.parametrize("band, fails", [((0.79, 0.85), False), ((0.73, 0.77), True)])
+def test_measure_fails_where_the_square_corner_needs_a_flagged_cal_level(band, fails):
+    # the read square's corners lie at 0.22, 0.751, 1.132 and 1.663 V on this probe
+    probe = BandSense((0.71, 0.87), band, noise=1e-6)
+    trimmed = procedure.trim(probe, settle=20e-6)
+    forces = procedure.levels(probe.vdd, 0.02)
+    run = lambda: procedure.measure(probe, "read_snm", 3, 2, forces, drop=trimmed.drop, settle=60e-6,
+                                    cal_forces=forces)
+    if fails:
+        with pytest.raises(ValueError, match="flagged cal level"):
+            run()
+    else:
+        result = run()
+        assert result.flagged == pytest.approx([0.80, 0.80, 0.82, 0.82, 0.84, 0.84])
+        truth = procedure.SNM["read_snm"](*probe.curves("read_snm", FINE))
+        # the cal levels read by the comparator carry up to half a trim code
+        assert butterfly.error_pct(result.snm, truth) < 0.25
+
+
+def test_setting_square_takes_the_smaller_lobe_in_both_orders():
+    probe = FakeProbe()
+    x = numpy.linspace(0, 1.8, 361)
+    left, right = probe.curves("read_snm", x)
+    first = procedure.setting_square("read_snm", left, right)
+    second = procedure.setting_square("read_snm", right, left)
+    sides = [square.side for square in butterfly.squares(left, right).values()]
+    assert first.side == pytest.approx(min(sides)) and second.side == pytest.approx(min(sides))
+    assert max(sides) > min(sides) + 0.01
