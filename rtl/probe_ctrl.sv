@@ -55,7 +55,8 @@ module probe_ctrl (
     has_cut = cfg[11:9] >= OP_OPEN;
   endfunction
 
-  function automatic logic [86:0] decode(input logic [CONFIG_BITS-1:0] cfg, input logic [1:0] phase_in);
+  function automatic logic [86:0] decode(input logic [CONFIG_BITS-1:0] cfg, input logic [1:0] phase_in,
+                                         input logic meter_in);
     logic [2:0] op_c;
     logic [3:0] r;
     logic [2:0] c;
@@ -100,7 +101,7 @@ module probe_ctrl (
             decode[PFRC]              = 1'b1;
             decode[HQ]                = ~h;
             decode[HQB]               = h;
-            decode[SPIN]              = 1'b1;
+            decode[SPIN]              = meter_in;
             if (op_c != OP_HOLD_SNM) begin
               if (r != 4'd8)
                 decode[row_bit - WL]  = 1'b1;
@@ -137,11 +138,16 @@ module probe_ctrl (
   logic                   target_idle;
   logic                   target_cut;
   logic                   active_cut;
+  logic                   meter;
 
   // rows 0 to 7 take every op, the cal row only the SNM ops; the rest act as idle
   assign incoming_valid  = (op != OP_IDLE && row < 4'd8) || (op >= OP_HOLD_SNM && row == 4'd8);
   assign incoming_fields = {op, row, col, half & (op >= OP_HOLD_SNM), din & (op == OP_WRITE)};
   assign incoming        = incoming_valid ? incoming_fields : CONFIG_IDLE;
+  // din of the SNM ops is the meter bit. It stays out of the configuration, so
+  // a change of it never sets changed and moves only the pin TG, on the edge
+  // that takes it. The pin TG still waits for the full SNM line set.
+  assign meter           = din & (op >= OP_HOLD_SNM);
   // the pins settle half a cfg_clk period before the edge, so the fields are
   // compared while the validity is still being decoded
   assign changed      = incoming_valid ? incoming_fields != target : target != CONFIG_IDLE;
@@ -195,12 +201,12 @@ module probe_ctrl (
       target <= CONFIG_IDLE;
       active <= CONFIG_IDLE;
       phase  <= PHASE_IDLE;
-      lines  <= decode(CONFIG_IDLE, PHASE_IDLE);
+      lines  <= decode(CONFIG_IDLE, PHASE_IDLE, 1'b0);
     end else begin
       target <= incoming;
       active <= active_next;
       phase  <= phase_next;
-      lines  <= changed ? decode(active, phase_break) : decode(active_step, phase_step);
+      lines  <= changed ? decode(active, phase_break, 1'b0) : decode(active_step, phase_step, meter);
     end
   end
 

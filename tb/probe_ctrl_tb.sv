@@ -111,7 +111,7 @@ module probe_ctrl_tb;
         e[PFRC]    = 1'b1;
         e[HQ]      = !h;
         e[HQB]     = h;
-        e[SPIN]    = 1'b1;
+        e[SPIN]    = d;
         if (o != 5) begin
           if (r < 8)
             e[wl(r)] = 1'b1;
