@@ -10,6 +10,8 @@ module probe_ctrl_tb;
   logic        half    = 1'b0;
   logic        din     = 1'b0;
   logic [86:0] lines;
+  logic        twin_din;
+  logic [86:0] twin_lines;
 
   probe_ctrl dut (
       .cfg_clk (cfg_clk),
@@ -20,6 +22,21 @@ module probe_ctrl_tb;
       .half    (half),
       .din     (din),
       .lines   (lines)
+  );
+
+  // A second copy sees din only in write, where it is data. Outside write din is
+  // the meter bit, so every line but spin must match the copy on every edge.
+  assign twin_din = din & (op == 3'd1);
+
+  probe_ctrl twin (
+      .cfg_clk (cfg_clk),
+      .rst_n   (rst_n),
+      .row     (row),
+      .col     (col),
+      .op      (op),
+      .half    (half),
+      .din     (twin_din),
+      .lines   (twin_lines)
   );
 
   always #50 cfg_clk = ~cfg_clk;
@@ -133,6 +150,7 @@ module probe_ctrl_tb;
   int failures       = 0;
   int reset_unknowns = 0;
   int edges          = 0;
+  int meter_edges    = 0;
   logic [86:0] previous;
   int  last_row;
   int  last_col;
@@ -165,6 +183,10 @@ module probe_ctrl_tb;
     edges++;
     if ($isunknown(lines))
       fail("unknown line");
+    if (((lines ^ twin_lines) & ~(87'd1 << SPIN)) != '0 || twin_lines[SPIN])
+      fail("meter moved a line other than spin");
+    if (lines[SPIN] && !(op >= 5 && row <= 8 && din))
+      fail("pin TG on outside an SNM op with meter set");
     if ((previous & cut_mask) != (lines & cut_mask) && ((previous | lines) & act_mask) != '0)
       fail("cut moved with a sense, force or wordline line on");
     if ((~previous & lines & wl_mask) != '0 &&
@@ -199,6 +221,30 @@ module probe_ctrl_tb;
       check_edge();
       if (k >= 4 && lines !== expected(o, r, c, h, d))
         fail($sformatf("not at the table after %0d edges", k));
+    end
+  endtask
+
+  // flip meter alone from a settled SNM op: spin follows it on the first edge
+  // and every other line stays where it was
+  task automatic toggle_meter(input int hold);
+    logic [86:0] settled;
+    logic [86:0] want;
+    @(negedge cfg_clk);
+    settled = lines;
+    if (op < 5 || settled !== expected(op, row, col, half, din))
+      fail("meter step from an unsettled or non-SNM state");
+    din  = !din;
+    want = settled;
+    want[SPIN] = din;
+    for (int k = 1; k <= hold; k++) begin
+      @(posedge cfg_clk);
+      #1;
+      check_edge();
+      meter_edges++;
+      if (lines[SPIN] !== din)
+        fail($sformatf("spin does not follow meter after %0d edges", k));
+      if ((lines ^ want) & ~(87'd1 << SPIN))
+        fail($sformatf("meter step moved another line after %0d edges", k));
     end
   endtask
 
@@ -248,8 +294,32 @@ module probe_ctrl_tb;
     apply(6, 15, 0, 0, 0, 4);
     apply(0, 3, 3, 1, 1, 4);
 
+    // meter alone, both ways, in each SNM op on a cell row and the cal row
+    for (int snm_op = 5; snm_op <= 7; snm_op++)
+      for (int cal = 0; cal <= 1; cal++) begin
+        apply(snm_op, cal ? 8 : 3, snm_op - 1, snm_op % 2, 0, 4);
+        toggle_meter(4);
+        toggle_meter(4);
+        toggle_meter(1);
+        toggle_meter(3);
+      end
+
+    // din at either level leaves the pin TG off in every other op
+    for (int other_op = 0; other_op <= 4; other_op++)
+      for (int d = 0; d <= 1; d++) begin
+        apply(other_op, 2, 5, 0, d, 4);
+        apply(other_op, 2, 5, 0, !d, 2);
+        apply(other_op, 8, 5, 0, d, 4);
+      end
+
+    // meter set while the sequencer is still on its way
+    apply(6, 5, 2, 1, 1, 1);
+    apply(6, 5, 2, 1, 0, 1);
+    apply(6, 5, 2, 1, 1, 4);
+    apply(3, 5, 2, 0, 1, 4);
+
     // reset in the middle of an operation
-    apply(6, 4, 2, 0, 0, 4);
+    apply(6, 4, 2, 0, 1, 4);
     #20 rst_n = 1'b0;
     #1;
     if (lines !== idle_lines)
@@ -266,9 +336,12 @@ module probe_ctrl_tb;
       c    = $unsigned($random(seed)) % 8;
       hold = ($unsigned($random(seed)) % 5 == 0) ? 1 + $unsigned($random(seed)) % 3 : 4 + $unsigned($random(seed)) % 2;
       apply(o, r, c, $unsigned($random(seed)) % 2, $unsigned($random(seed)) % 2, hold);
+      if (o >= 5 && r <= 8 && hold >= 4 && $unsigned($random(seed)) % 3 == 0)
+        toggle_meter(1 + $unsigned($random(seed)) % 4);
     end
 
     $display("edges = %0d", edges);
+    $display("meter_edges = %0d", meter_edges);
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);
     $finish(0);
