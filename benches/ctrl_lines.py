@@ -20,7 +20,8 @@ BITLINE = {f"{kind}{c}" for c in range(8) for kind in ("pbl", "pblb", "wbl", "wb
 
 
 def expected(op, row, col, half, din):
-    """Set of lines that are on for a configuration."""
+    """Set of lines that are on for a configuration. din of an SNM op is the meter bit, which
+    alone turns spin on."""
     on = set(IDLE)
     snm = op >= 5
     if op == 0 or row > 8 or (row == 8 and not snm):
@@ -34,7 +35,9 @@ def expected(op, row, col, half, din):
     elif op == 3:
         on |= {f"cut{row}", f"sns{row}", f"csns{col}", "hq"}
     else:
-        on |= {f"cut{row}", f"frc{row}", f"sns{row}", f"csns{col}", "pfrc", "spin"}
+        on |= {f"cut{row}", f"frc{row}", f"sns{row}", f"csns{col}", "pfrc"}
+        if din:
+            on.add("spin")
         on |= {f"cfrc{c}" for c in range(8)}
         on.add("hqb" if half else "hq")
         if op in (6, 7):
@@ -82,9 +85,17 @@ def address(on):
     return rows, cols
 
 
+def meter_step(previous, registered):
+    """True when the registered pins differ from the previous edge's in the meter bit alone, in an
+    SNM op on a row that takes one."""
+    op, row = registered[:2]
+    return op >= 5 and row <= 8 and previous[:4] == registered[:4] and previous[4] != registered[4]
+
+
 def check(rows):
     figures = {"samples": len(rows), "configs": 0, "table_misses": 0, "order_violations": 0,
-               "unclear_levels": 0, "reset_misses": 0, "edges_to_target_max": 0}
+               "unclear_levels": 0, "reset_misses": 0, "edges_to_target_max": 0,
+               "meter_steps": 0, "meter_edges": 0, "meter_misses": 0}
     states = []
     for sample in rows:
         vdd = sample["vdd"]
@@ -101,12 +112,14 @@ def check(rows):
 
     run = 0
     reached = None
+    metered = False
     last_rows, last_cols = set(), set()
     for index, (reset_free, config, on) in enumerate(states):
         if not reset_free:
             if on != IDLE:
                 figures["reset_misses"] += 1
             run = 0
+            metered = False
             last_rows, last_cols = set(), set()
             continue
         if index == 0 or not states[index - 1][0]:
@@ -119,6 +132,10 @@ def check(rows):
         else:
             run = 1
             reached = None
+            previous = states[index - 2][1] if index >= 2 and states[index - 2][0] else None
+            metered = (previous is not None and meter_step(previous, registered)
+                       and before == expected(*previous))
+            figures["meter_steps"] += metered
         target = expected(*registered)
         if on == target and reached is None:
             reached = run
@@ -127,6 +144,12 @@ def check(rows):
             if on != target:
                 figures["table_misses"] += 1
             figures["edges_to_target_max"] = max(figures["edges_to_target_max"], reached or 99)
+
+        # from a settled SNM op, meter alone moves spin on the first edge and no other line
+        if metered:
+            figures["meter_edges"] += 1
+            if on != target:
+                figures["meter_misses"] += 1
 
         cut_moved = (before & CUTS) != (on & CUTS)
         if cut_moved and ((before | on) & ACTIVE):
@@ -154,7 +177,10 @@ def main(argv):
         return 1
     for name, number in figures.items():
         print(f"{name} = {number}")
-    return 0 if figures["configs"] else 1
+    misses = ("table_misses", "order_violations", "unclear_levels", "reset_misses", "meter_misses")
+    if not figures["configs"] or not figures["meter_steps"] or any(figures[name] for name in misses):
+        return 1
+    return 0 if figures["edges_to_target_max"] <= 4 else 1
 
 
 if __name__ == "__main__":

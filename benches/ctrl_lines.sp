@@ -122,55 +122,59 @@ rcfg_clk cfg_clk_drive cfg_clk 100
 vrst_n rst_n_drive 0 pwl(0 0 130n 0 131n {vdd})
 rrst_n rst_n_drive rst_n 100
 
-* configurations from 210 ns, one every 400 ns, four edges each:
+* configurations from 210 ns, one every 400 ns, four edges each
+* (din of an SNM op is the meter bit, changed alone at 3010 ns and 3810 ns):
 *   210 ns  write row 2 col 5 half 0 din 1
 *   610 ns  write row 2 col 5 half 0 din 0
 *  1010 ns  write row 2 col 3 half 0 din 0
 *  1410 ns  open row 2 col 5 half 0 din 0
-*  1810 ns  read row 2 col 5 half 0 din 0
+*  1810 ns  read row 2 col 5 half 0 din 1
 *  2210 ns  close row 2 col 5 half 0 din 0
 *  2610 ns  hold_snm row 2 col 5 half 0 din 0
-*  3010 ns  read_snm row 2 col 5 half 0 din 0
-*  3410 ns  write_snm row 2 col 5 half 1 din 0
-*  3810 ns  hold_snm row 6 col 5 half 1 din 0
-*  4210 ns  write row 6 col 5 half 0 din 1
-*  4610 ns  hold_snm row 8 col 1 half 0 din 0
-*  5010 ns  read_snm row 8 col 1 half 1 din 0
-*  5410 ns  write_snm row 8 col 1 half 0 din 0
-*  5810 ns  hold_snm row 12 col 1 half 0 din 0
-*  6210 ns  read row 8 col 4 half 0 din 0
-*  6610 ns  idle row 0 col 0 half 0 din 0
-vrow3 row3_drive 0 pwl(0 0 4610n 0 4611n {vdd} 6610n {vdd} 6611n 0)
+*  3010 ns  hold_snm row 2 col 5 half 0 din 1
+*  3410 ns  read_snm row 2 col 5 half 0 din 1
+*  3810 ns  read_snm row 2 col 5 half 0 din 0
+*  4210 ns  write_snm row 2 col 5 half 1 din 0
+*  4610 ns  hold_snm row 6 col 5 half 1 din 1
+*  5010 ns  write row 6 col 5 half 0 din 1
+*  5410 ns  hold_snm row 8 col 1 half 0 din 0
+*  5810 ns  read_snm row 8 col 1 half 1 din 1
+*  6210 ns  write_snm row 8 col 1 half 0 din 0
+*  6610 ns  hold_snm row 12 col 1 half 0 din 1
+*  7010 ns  read row 8 col 4 half 0 din 0
+*  7410 ns  idle row 0 col 0 half 0 din 0
+vrow3 row3_drive 0 pwl(0 0 5410n 0 5411n {vdd} 7410n {vdd} 7411n 0)
 rrow3 row3_drive row3 100
-vrow2 row2_drive 0 pwl(0 0 3810n 0 3811n {vdd} 4610n {vdd} 4611n 0 5810n 0 5811n {vdd} 6210n {vdd}
-+ 6211n 0)
+vrow2 row2_drive 0 pwl(0 0 4610n 0 4611n {vdd} 5410n {vdd} 5411n 0 6610n 0 6611n {vdd} 7010n {vdd}
++ 7011n 0)
 rrow2 row2_drive row2 100
-vrow1 row1_drive 0 pwl(0 0 210n 0 211n {vdd} 4610n {vdd} 4611n 0)
+vrow1 row1_drive 0 pwl(0 0 210n 0 211n {vdd} 5410n {vdd} 5411n 0)
 rrow1 row1_drive row1 100
 vrow0 row0_drive 0 0
 rrow0 row0_drive row0 100
-vcol2 col2_drive 0 pwl(0 0 210n 0 211n {vdd} 1010n {vdd} 1011n 0 1410n 0 1411n {vdd} 4610n {vdd}
-+ 4611n 0 6210n 0 6211n {vdd} 6610n {vdd} 6611n 0)
+vcol2 col2_drive 0 pwl(0 0 210n 0 211n {vdd} 1010n {vdd} 1011n 0 1410n 0 1411n {vdd} 5410n {vdd}
++ 5411n 0 7010n 0 7011n {vdd} 7410n {vdd} 7411n 0)
 rcol2 col2_drive col2 100
 vcol1 col1_drive 0 pwl(0 0 1010n 0 1011n {vdd} 1410n {vdd} 1411n 0)
 rcol1 col1_drive col1 100
-vcol0 col0_drive 0 pwl(0 0 210n 0 211n {vdd} 6210n {vdd} 6211n 0)
+vcol0 col0_drive 0 pwl(0 0 210n 0 211n {vdd} 7010n {vdd} 7011n 0)
 rcol0 col0_drive col0 100
-vop2 op2_drive 0 pwl(0 0 2210n 0 2211n {vdd} 4210n {vdd} 4211n 0 4610n 0 4611n {vdd} 6210n {vdd}
-+ 6211n 0)
+vop2 op2_drive 0 pwl(0 0 2210n 0 2211n {vdd} 5010n {vdd} 5011n 0 5410n 0 5411n {vdd} 7010n {vdd}
++ 7011n 0)
 rop2 op2_drive op2 100
-vop1 op1_drive 0 pwl(0 0 1410n 0 1411n {vdd} 2210n {vdd} 2211n 0 3010n 0 3011n {vdd} 3810n {vdd}
-+ 3811n 0 5010n 0 5011n {vdd} 5810n {vdd} 5811n 0 6210n 0 6211n {vdd} 6610n {vdd} 6611n 0)
+vop1 op1_drive 0 pwl(0 0 1410n 0 1411n {vdd} 2210n {vdd} 2211n 0 3410n 0 3411n {vdd} 4610n {vdd}
++ 4611n 0 5810n 0 5811n {vdd} 6610n {vdd} 6611n 0 7010n 0 7011n {vdd} 7410n {vdd} 7411n 0)
 rop1 op1_drive op1 100
 vop0 op0_drive 0 pwl(0 0 210n 0 211n {vdd} 1410n {vdd} 1411n 0 1810n 0 1811n {vdd} 2210n {vdd}
-+ 2211n 0 2610n 0 2611n {vdd} 3010n {vdd} 3011n 0 3410n 0 3411n {vdd} 5010n {vdd} 5011n 0 5410n 0
-+ 5411n {vdd} 6610n {vdd} 6611n 0)
++ 2211n 0 2610n 0 2611n {vdd} 3410n {vdd} 3411n 0 4210n 0 4211n {vdd} 5810n {vdd} 5811n 0 6210n 0
++ 6211n {vdd} 7410n {vdd} 7411n 0)
 rop0 op0_drive op0 100
-vhalf half_drive 0 pwl(0 0 3410n 0 3411n {vdd} 4210n {vdd} 4211n 0 5010n 0 5011n {vdd} 5410n {vdd}
-+ 5411n 0)
+vhalf half_drive 0 pwl(0 0 4210n 0 4211n {vdd} 5010n {vdd} 5011n 0 5810n 0 5811n {vdd} 6210n {vdd}
++ 6211n 0)
 rhalf half_drive half 100
-vdin din_drive 0 pwl(0 0 210n 0 211n {vdd} 610n {vdd} 611n 0 4210n 0 4211n {vdd} 4610n {vdd}
-+ 4611n 0)
+vdin din_drive 0 pwl(0 0 210n 0 211n {vdd} 610n {vdd} 611n 0 1810n 0 1811n {vdd} 2210n {vdd} 2211n 0
++ 3010n 0 3011n {vdd} 3810n {vdd} 3811n 0 4610n 0 4611n {vdd} 5410n {vdd} 5411n 0 5810n 0
++ 5811n {vdd} 6210n {vdd} 6211n 0 6610n 0 6611n {vdd} 7010n {vdd} 7011n 0)
 rdin din_drive din 100
 
 .control
@@ -178,7 +182,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * sample 5 ns before every rising edge
-tran 100n 7.05u 45n 0.5n
+tran 100n 7.85u 45n 0.5n
 let time_points = length(time)
 print time_points
 linearize

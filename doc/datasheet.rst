@@ -73,7 +73,9 @@ Pins
      - active-low reset to idle, and the configuration clock
    * - row[3:0], col[2:0], op[2:0], half, din
      - in
-     - configuration, registered on the rising edge of cfg_clk
+     - configuration, registered on the rising edge of cfg_clk. din is the
+       write data in write and the meter bit in hold_snm, read_snm and
+       write_snm.
 
 Operations
 ----------
@@ -115,7 +117,8 @@ precharged and every wordline off, before any wordline turns on.
    * - 5
      - hold_snm
      - 0 to 8
-     - row opened and forced, wordline off, (row, col, half) on the sense node
+     - row opened and forced, wordline off, (row, col, half) on the sense
+       node, and the pin TG on when din = 1
    * - 6
      - read_snm
      - 0 to 8
@@ -128,6 +131,12 @@ precharged and every wordline off, before any wordline turns on.
 Row 8 is the cal row. Row 8 with op 1 to 4, and rows 9 to 15 with any op, act
 as idle. half = 0 senses q, half = 1 senses qb. A measurement destroys the
 data of its row, so the tester rewrites the row afterwards.
+
+The pin TG is on only in the SNM operations with the meter bit (din) set, and
+is off in every other operation whatever din is. A change of the meter bit
+alone is not a new configuration. It moves the pin TG on the first rising edge
+of cfg_clk and leaves every other line where it was, without a pass through the
+break-before-make sequence.
 
 Tester procedure
 ----------------
