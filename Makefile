@@ -11,7 +11,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # klayout.db comes with the EDA tools' Python, which build/venv does not see
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup rtl layout picture layout-check test bench measure butterfly comparator-mode trimsweep-plot flow model-records signoff check clean
+.PHONY: all setup rtl layout picture layout-check test bench measure butterfly comparator-mode cell-supply trimsweep-plot flow model-records signoff check clean
 
 all: rtl
 
@@ -68,6 +68,12 @@ butterfly: rtl layout
 comparator-mode: rtl layout
 	for corner in $(CORNERS); do \
 	  signoff sim signoff/snm_probe.toml comparator_mode --corner $$corner --out build/comparator_mode/$$corner; done
+
+# drop and snm at ff_hot with the cell supply lowered to 1.62 V under a 1.98 V vdd, outside CI
+CELL_SUPPLY := build/cell_supply
+cell-supply: rtl layout
+	SNM_VDD_CELL=1.62 signoff sim signoff/snm_probe.toml drop --corner ff_hot --at vdd=1.98 --out $(CELL_SUPPLY)/drop
+	SNM_VDD_CELL=1.62 signoff sim signoff/snm_probe.toml snm --corner ff_hot --at vdd=1.98 --out $(CELL_SUPPLY)/snm
 
 # the trim sweep at every corner, from the trimsweep runs that `make signoff` leaves in build/signoff
 trimsweep-plot:

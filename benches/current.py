@@ -60,6 +60,7 @@ def measured(figures, name):
 
 def main():
     folder, vdd, header = macro.conditions()
+    macro.require_tied_cell_supply(vdd, "current")
     run = run_batch(deck(vdd, header, macro.probe_file(folder)), folder, "current")
     # the source delivers current out of its positive node, which ngspice counts negative
     print(f"supply_ua = {-measured(run.figures, 'supply') * 1e6:.3f}")

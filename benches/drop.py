@@ -17,15 +17,16 @@ def uniform(value):
     return lambda row, column: value
 
 
-def deck(vdd, header, stored):
-    base = snm.deck(vdd, header, {}).split(".control")[0].splitlines()
+def deck(vdd, header, stored, cell=None):
+    cell = vdd if cell is None else cell
+    base = snm.deck(vdd, header, {}, cell).split(".control")[0].splitlines()
     base = [line for line in base if not line.startswith(".nodeset")]
-    lines = base + macro.pattern_nodesets(stored, vdd, skip_row=snm.ROW) + [".control"]
+    lines = base + macro.pattern_nodesets(stored, cell, skip_row=snm.ROW) + [".control"]
     for half in (0, 1):
         node_in, node_out = ("il", "q") if half == 0 else ("ir", "qb")
         for row, name in ((snm.ROW, "cell"), (macro.CAL_ROW, "cal")):
             lines += macro.line_alters(macro.target_lines("read_snm", row, snm.COLUMN, half, snm.METER), vdd)
-            lines += [f"dc vforce 0 {vdd} {STEP}",
+            lines += [f"dc vforce 0 {cell} {STEP}",
                       f"wrdata {name}_h{half}.txt v(sense) v({CELL}.{node_in}) v({CELL}.{node_out})"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -46,15 +47,17 @@ def worst_drop(folder):
 
 def main():
     folder, vdd, header = macro.conditions()
+    cell = macro.cell_supply(vdd)
     worst, points = 0.0, 0
     for value in (0, 1):
         run = folder / f"q{value}"
         run.mkdir(exist_ok=True)
-        run_batch(deck(vdd, header, uniform(value)), run, "drop")
+        run_batch(deck(vdd, header, uniform(value), cell), run, "drop")
         drop, count = worst_drop(run)
         print(f"drop_q{value}_mv = {drop * 1e3:.4f}")
         worst, points = max(worst, drop), points + count
     print(f"raw_drop_pct = {100 * worst / vdd:.4f}")
+    print(f"vdd_cell_v = {cell:.3f}")
     print(f"dc_points = {points}")
 
 

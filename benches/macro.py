@@ -1,5 +1,6 @@
 """Deck pieces for the whole-macro benches: the array-line table of each operation, sources and stored patterns."""
 
+import math
 import os
 import re
 from pathlib import Path
@@ -8,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 ROWS, COLUMNS, CAL_ROW = 8, 8, 8
 OPS = {"idle": 0, "write": 1, "open": 2, "read": 3, "close": 4, "hold_snm": 5, "read_snm": 6, "write_snm": 7}
 TRIMS = [f"trim{bit}" for bit in range(6, -1, -1)]
+LOWEST_CELL_SUPPLY = 1.0
 
 
 def line_names():
@@ -95,6 +97,27 @@ def defined_subcircuits(text):
 WARM_START = ["awarm [0] [warm] warm_start", ".model warm_start adc_bridge in_low=0.5 in_high=0.5"]
 
 
+def cell_supply(vdd, environ=os.environ):
+    """vdd_cell in volts from SNM_VDD_CELL, or vdd where it is unset."""
+    text = environ.get("SNM_VDD_CELL")
+    if text is None:
+        return vdd
+    try:
+        cell = float(text)
+    except ValueError:
+        raise RuntimeError(f"SNM_VDD_CELL={text!r} is not a voltage in volts") from None
+    if math.isnan(cell) or not LOWEST_CELL_SUPPLY <= cell <= vdd:
+        raise RuntimeError(f"SNM_VDD_CELL={text} is outside {LOWEST_CELL_SUPPLY} V to vdd ({vdd} V): "
+                           "above vdd the PMOS gates driven to vdd would not turn off")
+    return cell
+
+
+def require_tied_cell_supply(vdd, bench):
+    """Stops a bench that holds vdd_cell at vdd when SNM_VDD_CELL asks for a lower one."""
+    if cell_supply(vdd) != vdd:
+        raise RuntimeError(f"the {bench} bench runs with vdd_cell at vdd alone: unset SNM_VDD_CELL")
+
+
 def conditions():
     """Corner, supply and folder from signoff's environment, or typical values when run by hand.
     A configuration that lists only some blocks (col_tg alone, drawn and extracted) gives only those in
@@ -145,6 +168,8 @@ def simulated_probe(folder, options="klu", **settings):
     """The whole macro on the tester's interface, in one transient of the shared library."""
     from snmtester.simulated import SimulatedProbe
     probe = SimulatedProbe(folder / "tester", probe=probe_file(folder), **settings)
+    if cell_supply(probe.vdd) != probe.vdd_cell:
+        raise RuntimeError(f"the simulated probe holds vdd_cell at {probe.vdd_cell} V: unset SNM_VDD_CELL")
     probe.netlists += [Path(line.split(maxsplit=1)[1]) for line in comparator_includes()]
     probe.header += f"\n.option {options}"
     return probe

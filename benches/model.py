@@ -124,14 +124,14 @@ SWEEPS = {
 }
 
 
-def cell_deck(vdd, header):
-    lines = ["model bench: bare cell", header, f"vvdd vdd 0 dc {vdd}", "vforce force 0 dc 0",
-             "xbare bl blb wl q qb force force vdd 0 sram6t",
+def cell_deck(cell, header):
+    lines = ["model bench: bare cell", header, f"vcell vdd_cell 0 dc {cell}", "vforce force 0 dc 0",
+             "xbare bl blb wl q qb force force vdd_cell 0 sram6t",
              "vwl wl 0 dc 0", "vbl bl 0 dc 0", "vblb blb 0 dc 0", *macro.WARM_START, ".control"]
     for name, (mode, bl_shift, blb_shift) in SWEEPS.items():
-        wordline, bl, blb = snm.bare_levels(mode, vdd)
+        wordline, bl, blb = snm.bare_levels(mode, cell)
         lines += [f"alter vwl dc = {wordline}", f"alter vbl dc = {bl + bl_shift}", f"alter vblb dc = {blb + blb_shift}",
-                  f"dc vforce 0 {vdd} {CELL_STEP}",
+                  f"dc vforce 0 {cell} {CELL_STEP}",
                   f"wrdata cell_{name}.txt v(q) v(qb) i(vbl) i(vblb)"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -284,6 +284,7 @@ def main():
     start = time.monotonic()
     folder, vdd, header = macro.conditions()
     temp = float(os.environ.get("SIGNOFF_TEMP", 27))
+    macro.require_tied_cell_supply(vdd, "model")
     dc_points = time_points = 0
 
     # transistors first, so the whole macro's ngspice has ended before the comparator loads

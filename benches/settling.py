@@ -200,6 +200,7 @@ def report(time, columns, windows):
 
 def main():
     folder, vdd, header = macro.conditions()
+    macro.require_tied_cell_supply(vdd, "settling")
     names = nodes()
     run_batch(deck(vdd, header, names), folder, "settling")
     data = numpy.loadtxt(folder / "settling.txt", ndmin=2)

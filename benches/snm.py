@@ -25,15 +25,16 @@ def checkerboard(row, column):
     return (row + column) % 2
 
 
-def bare_levels(mode, vdd):
-    """Wordline, bl and blb of the bare cell in each mode."""
-    return {"hold": (0, vdd, vdd), "read": (vdd, vdd, vdd), "write": (vdd, 0, vdd)}[mode]
+def bare_levels(mode, cell):
+    """Wordline, bl and blb of the bare cell in each mode, for a cell supplied at cell volts."""
+    return {"hold": (0, cell, cell), "read": (cell, cell, cell), "write": (cell, 0, cell)}[mode]
 
 
-def deck(vdd, header, sweeps):
+def deck(vdd, header, sweeps, cell=None):
+    cell = vdd if cell is None else cell
     lines = ["snm bench", header, ".option klu",
              *macro.comparator_includes(), f".include {macro.ROOT / 'spice/snm_core.spice'}",
-             "vvdd vdd 0 dc {vdd}".format(vdd=vdd), "vvss vss 0 dc 0", f"vcell vdd_cell 0 dc {vdd}",
+             f"vvdd vdd 0 dc {vdd}", "vvss vss 0 dc 0", f"vcell vdd_cell 0 dc {cell}",
              "vforce fsrc 0 dc 0", "rforce fsrc force 50",
              "rmeter sense 0 1g", "cmeter sense 0 100p",
              f"vref vrsrc 0 dc {vdd / 2}", "rref vrsrc vref 50",
@@ -41,27 +42,28 @@ def deck(vdd, header, sweeps):
              *(f"v{pin} {pin} 0 dc 0" for pin in ["trim_sign", *macro.TRIMS]),
              *macro.line_sources(macro.target_lines("idle"), vdd),
              macro.core_instance(),
-             "xbare bbl bblb bwl bq bqb fsrc fsrc vdd 0 sram6t",
+             "xbare bbl bblb bwl bq bqb fsrc fsrc vdd_cell 0 sram6t",
              "vbwl bwl 0 dc 0", "vbbl bbl 0 dc 0", "vbblb bblb 0 dc 0",
-             *macro.pattern_nodesets(checkerboard, vdd, skip_row=ROW), *macro.WARM_START,
+             *macro.pattern_nodesets(checkerboard, cell, skip_row=ROW), *macro.WARM_START,
              ".control"]
     for name, (op, row, half, mode) in sweeps.items():
-        wordline, bl, blb = bare_levels(mode, vdd)
+        wordline, bl, blb = bare_levels(mode, cell)
         lines += macro.line_alters(macro.target_lines(op, row, COLUMN, half, METER), vdd)
         lines += [f"alter vbwl dc = {wordline}", f"alter vbbl dc = {bl}", f"alter vbblb dc = {blb}",
-                  f"dc vforce 0 {vdd} {CAL_STEP if row == macro.CAL_ROW else STEP}",
+                  f"dc vforce 0 {cell} {CAL_STEP if row == macro.CAL_ROW else STEP}",
                   f"wrdata {name}.txt v(sense) v(bq) v(bqb)"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def bare_snm(folder, vdd, header, mode):
+def bare_snm(folder, vdd, header, mode, cell=None):
     """SNM of sram6t alone in one mode, both inputs swept by one ideal source."""
-    wordline, bl, blb = bare_levels(mode, vdd)
-    deck = "\n".join([f"bare cell {mode} butterfly", header, f"vdd vdd 0 dc {vdd}", "vin in 0 dc 0",
+    cell = vdd if cell is None else cell
+    wordline, bl, blb = bare_levels(mode, cell)
+    deck = "\n".join([f"bare cell {mode} butterfly", header, f"vcell vdd_cell 0 dc {cell}", "vin in 0 dc 0",
                       f"vwl wl 0 dc {wordline}", f"vbl bl 0 dc {bl}", f"vblb blb 0 dc {blb}",
-                      "xbare bl blb wl q qb in in vdd 0 sram6t", *macro.WARM_START,
-                      ".control", f"dc vin 0 {vdd} 0.001", f"wrdata bare_{mode}.txt v(q) v(qb)",
+                      "xbare bl blb wl q qb in in vdd_cell 0 sram6t", *macro.WARM_START,
+                      ".control", f"dc vin 0 {cell} 0.001", f"wrdata bare_{mode}.txt v(q) v(qb)",
                       "quit", ".endc", ".end"]) + "\n"
     run_batch(deck, folder, f"bare_{mode}")
     data = numpy.loadtxt(folder / f"bare_{mode}.txt", ndmin=2)
@@ -80,12 +82,13 @@ def curves(folder, name):
 
 def main():
     folder, vdd, header = macro.conditions()
+    cell = macro.cell_supply(vdd)
     sweeps = {}
     for mode, op in MODES.items():
         for half in (0, 1):
             sweeps[f"{mode}_cell_h{half}"] = (op, ROW, half, mode)
             sweeps[f"{mode}_cal_h{half}"] = (op, macro.CAL_ROW, half, mode)
-    run_batch(deck(vdd, header, sweeps), folder, "snm")
+    run_batch(deck(vdd, header, sweeps, cell), folder, "snm")
 
     points = 0
     for mode in MODES:
@@ -102,6 +105,7 @@ def main():
         print(f"{mode}_snm_mv = {structure * 1e3:.3f}")
         print(f"{mode}_bare_snm_mv = {bare * 1e3:.3f}")
         print(f"{mode}_error_pct = {butterfly.error_pct(structure, bare):.4f}")
+    print(f"vdd_cell_v = {cell:.3f}")
     print(f"dc_points = {points}")
 
 

@@ -45,8 +45,9 @@ Pins
      - periphery, drivers, comparator and logic, 1.62 to 1.98 V
    * - vdd_cell
      - supply
-     - array cells and bitline precharge, separate so that array current can be
-       read and the cell supply swept
+     - array cells, bitline precharge and the wordline's high level, at or
+       below vdd, separate so that array current can be read and the cell
+       supply swept
    * - force
      - analog in
      - half-cell input level, through the pad TG
@@ -74,6 +75,13 @@ Pins
    * - row[3:0], col[2:0], op[2:0], half, din
      - in
      - configuration, registered on the rising edge of cfg_clk
+
+vdd_cell must not be above vdd, and the force pin must not be above
+vdd_cell. The last inverter of each wordline driver runs from vdd_cell, so a
+selected wordline rises to vdd_cell, the level of the precharged bitlines. The
+cut, force and sense gate lines swing to vdd, which keeps the array's TG pfets
+off at any cell supply up to vdd. SNM figures are taken against a bare cell
+at the same vdd_cell, with its wordline and bitlines at vdd_cell.
 
 Operations
 ----------

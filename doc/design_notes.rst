@@ -1090,3 +1090,57 @@ core). The settling bench first stopped on the extracted comparator, because
 it saved the bottom plate by its schematic name (xsampler.bp), which the
 extracted netlist flattens to xsampler_bp; it now takes the name from the
 netlist it is given.
+
+Wordline on the cell supply
+---------------------------
+
+The wordline's last inverter in row_driver (xw2n, xw2p) runs from vdd_cell,
+and the stages before it, with the cut, force and sense stages, stay on vdd.
+A selected wordline therefore rises to vdd_cell, the level to which col_io
+precharges the bitlines. The inverter's input still swings to vdd. With
+vdd_cell at or below vdd that puts the pfet's gate above its source, which
+holds it off, while a cell supply above vdd would leave it conducting and is
+not allowed. row_driver has no layout yet. When it is drawn, xw2p needs an
+n-well on vdd_cell, apart from the drivers' wells on vdd.
+
+The snm, drop and model benches put the bare cell on vdd_cell, with its
+wordline and bitlines at vdd_cell, and sweep the force from 0 to vdd_cell. The
+cell supply comes from SNM_VDD_CELL, which defaults to vdd and must lie from
+1.0 V to vdd, and any other value stops the bench. The model bench, the current
+and settling benches and every bench on the simulated probe hold vdd_cell at
+vdd and refuse a lowered one.
+
+``make cell-supply`` runs drop and snm at ff_hot with vdd at 1.98 V and
+vdd_cell at 1.62 V, outside CI. One run of each (the target's two ``signoff
+sim`` commands, extracted core, 1 min 41 s and 2 min 43 s) gave the figures
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - structure (mV)
+     - bare cell (mV)
+     - error (%)
+   * - hold
+     - 605.99
+     - 606.40
+     - 0.0671
+   * - read
+     - 338.63
+     - 338.85
+     - 0.0646
+   * - write
+     - 600.45
+     - 601.90
+     - 0.2421
+
+The snm run took 2,442 DC points. The drop run gave a raw drop of 0.0024 % of
+vdd (0.047 mV with either stored value, 1,304 DC points) at 125 C. With both
+supplies at 1.98 V the same bench gives 3.20 mV, 0.162 % (``signoff sim
+signoff/snm_probe.toml drop --corner ff_hot``, extracted core). At 1.62 V the
+off TG pfets have their gates 0.36 V above their sources, the likely cause of
+the lower leakage, which was not isolated. At tt the snm and
+drop figures are the same before and after the change (extracted core, both
+benches run on each): 0.0283 % hold, 0.0213 % read and 0.1645 % write error,
+and a raw drop of 0.0461 %.

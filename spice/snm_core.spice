@@ -16,15 +16,15 @@ rret_vss vss vssa 0.5
 rret_vdd vdd_cell vdda 0.5
 
 * row drivers; the cal row has no wordline
-xd0 cut0 frc0 sns0 wl0 ce0 ceb0 fe0 feb0 se0 seb0 wlo0 vdd vss row_driver
-xd1 cut1 frc1 sns1 wl1 ce1 ceb1 fe1 feb1 se1 seb1 wlo1 vdd vss row_driver
-xd2 cut2 frc2 sns2 wl2 ce2 ceb2 fe2 feb2 se2 seb2 wlo2 vdd vss row_driver
-xd3 cut3 frc3 sns3 wl3 ce3 ceb3 fe3 feb3 se3 seb3 wlo3 vdd vss row_driver
-xd4 cut4 frc4 sns4 wl4 ce4 ceb4 fe4 feb4 se4 seb4 wlo4 vdd vss row_driver
-xd5 cut5 frc5 sns5 wl5 ce5 ceb5 fe5 feb5 se5 seb5 wlo5 vdd vss row_driver
-xd6 cut6 frc6 sns6 wl6 ce6 ceb6 fe6 feb6 se6 seb6 wlo6 vdd vss row_driver
-xd7 cut7 frc7 sns7 wl7 ce7 ceb7 fe7 feb7 se7 seb7 wlo7 vdd vss row_driver
-xd8 cut8 frc8 sns8 vss ce8 ceb8 fe8 feb8 se8 seb8 wlo8 vdd vss row_driver
+xd0 cut0 frc0 sns0 wl0 ce0 ceb0 fe0 feb0 se0 seb0 wlo0 vdd vdd_cell vss row_driver
+xd1 cut1 frc1 sns1 wl1 ce1 ceb1 fe1 feb1 se1 seb1 wlo1 vdd vdd_cell vss row_driver
+xd2 cut2 frc2 sns2 wl2 ce2 ceb2 fe2 feb2 se2 seb2 wlo2 vdd vdd_cell vss row_driver
+xd3 cut3 frc3 sns3 wl3 ce3 ceb3 fe3 feb3 se3 seb3 wlo3 vdd vdd_cell vss row_driver
+xd4 cut4 frc4 sns4 wl4 ce4 ceb4 fe4 feb4 se4 seb4 wlo4 vdd vdd_cell vss row_driver
+xd5 cut5 frc5 sns5 wl5 ce5 ceb5 fe5 feb5 se5 seb5 wlo5 vdd vdd_cell vss row_driver
+xd6 cut6 frc6 sns6 wl6 ce6 ceb6 fe6 feb6 se6 seb6 wlo6 vdd vdd_cell vss row_driver
+xd7 cut7 frc7 sns7 wl7 ce7 ceb7 fe7 feb7 se7 seb7 wlo7 vdd vdd_cell vss row_driver
+xd8 cut8 frc8 sns8 vss ce8 ceb8 fe8 feb8 se8 seb8 wlo8 vdd vdd_cell vss row_driver
 
 * array rows
 xr0 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 wlo0 ce0 ceb0 fe0 feb0
