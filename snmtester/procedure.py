@@ -16,18 +16,23 @@ SNM = {
 }
 
 WRITE_TIME = 200e-9
-# A settled reading extrapolates three readings SETTLE_INTERVAL apart as one exponential and
-# stops once two estimates agree within SETTLE_TOLERANCE, or a move falls under SETTLE_FLOOR.
-# The interval doubles while successive moves shrink by less than FAST_RATIO, because the
-# extrapolation then rests on moves too small to tell apart from the meter's noise.
+# A settled reading extrapolates three readings SETTLE_INTERVAL apart as one exponential. It
+# stops once the rest to come or the change between two estimates is under SETTLE_TOLERANCE, or
+# a move is under SETTLE_FLOOR. The interval doubles while successive moves shrink by less than
+# FAST_RATIO, because the extrapolation then rests on moves too small against a meter's noise.
 SETTLE_INTERVAL = 1e-6
 SETTLE_TOLERANCE = 0.05e-3
 SETTLE_FLOOR = 2e-6
 SETTLE_READINGS = 16
-FAST_RATIO = 0.7
-# a pin slower than this is not waited for: the level goes to the comparator with the meter
-# bit cleared (set from the settling bench at ss_cold, design notes)
+FAST_RATIO = 0.9
+# Time constants of the sense pin with the 100 pF load, from the settling bench at ss_cold
+# (design notes): up to 39 us at 0.70 V force, where the pin still settles as one exponential,
+# 136 us at 0.77 V and 762 us at 0.90 V inside the dead band, where it does not. A slower pin
+# than LONGEST_TAU is read by the comparator with the meter bit cleared, where the on-chip node
+# settled within 0.25 us up to 0.73 V. Past BAND_TAU the node itself takes 1 to 2.5 us, so a cal
+# level there is flagged and left out; those levels do not set the square.
 LONGEST_TAU = 40e-6
+BAND_TAU = 150e-6
 
 Measurement = namedtuple("Measurement", "snm left right raw cal flagged decisions points")
 Reading = namedtuple("Reading", "value tau")
@@ -103,12 +108,20 @@ def write_row(probe, row, values):
     probe.configure("idle", 0, 0)
 
 
-def sweep(probe, op, row, col, half, forces, settle=None):
+def sweep(probe, op, row, col, half, forces, settle=None, settled=False):
+    """Voltmeter readings at each force, taken settle after the step, or settled readings. A
+    settled sweep takes the extrapolation of a pin too slow to wait for."""
     probe.configure(op, row, col, half, 0)
     readings = []
     for force in forces:
         probe.set_force(force)
-        readings.append(probe.read_sense(settle))
+        if not settled:
+            readings.append(probe.read_sense(settle))
+            continue
+        try:
+            readings.append(settled_reading(probe, settle).value)
+        except SlowPin as slow:
+            readings.append(slow.estimate)
     return Curve(numpy.asarray(forces, dtype=float), numpy.asarray(readings))
 
 
@@ -127,12 +140,16 @@ def settled_reading(probe, settle=None, tolerance=SETTLE_TOLERANCE, interval=SET
         if abs(late) <= floor:
             return Reading(values[-1], tau)
         ratio = late / early if early else math.inf
+        if ratio <= 0 and abs(late) <= tolerance:
+            # moves of alternating sign and under the tolerance are the meter's noise
+            return Reading((values[-1] + values[-2]) / 2, tau)
         if 0 < ratio < 1:
             tau = interval / math.log(1 / ratio)
-            latest = values[-1] + late * ratio / (1 - ratio)
+            rest = late * ratio / (1 - ratio)
+            latest = values[-1] + rest
             if tau > longest:
                 raise SlowPin(latest, tau)
-            if estimate is not None and abs(latest - estimate) <= tolerance:
+            if abs(rest) <= tolerance or (estimate is not None and abs(latest - estimate) <= tolerance):
                 return Reading(latest, tau)
             estimate = latest
             if ratio > FAST_RATIO:
@@ -149,22 +166,24 @@ def settled_reading(probe, settle=None, tolerance=SETTLE_TOLERANCE, interval=SET
 
 
 def cal_sweep(probe, op, col, half, forces, drop=0.0, window=0.01, steps=7, count=8, settle=None):
-    """Cal curve from settled readings. A level whose pin is too slow to wait for is read by the
-    comparator within window of the force, where the on-chip node settles fast.
-    Where that level falls outside the window too, the node has not settled either (inside the
-    ss_cold dead band), and the level is flagged and left out. Returns the curve and the
-    flagged levels."""
+    """Cal curve from settled readings. A level whose pin is slower than LONGEST_TAU is read by
+    the comparator within window of the force, where the on-chip node settles fast, and one
+    slower than BAND_TAU, or whose comparator level falls outside the window, is flagged and
+    left out. Returns the curve and the flagged levels."""
     probe.configure(op, CAL_ROW, col, half, 0)
     kept, readings, flagged = [], [], []
     for force in forces:
         probe.set_force(force)
         try:
             reading = settled_reading(probe, settle).value
-        except SlowPin:
-            probe.wait(probe.settle if settle is None else settle)
-            # the comparator's level is the sense level plus drop, and the cal path's own drop
-            # is about drop too, so the level lies near the force
-            level = comparator_level(probe, force, window, steps, count)
+        except SlowPin as slow:
+            level = None
+            if slow.tau <= BAND_TAU:
+                probe.set_meter(False)
+                probe.wait(probe.settle if settle is None else settle)
+                # the comparator's level is the sense level plus drop, and the cal path's own
+                # drop is about drop too, so the level lies near the force
+                level = comparator_level(probe, force, window, steps, count)
             if level is None:
                 flagged.append(float(force))
                 continue
@@ -236,14 +255,15 @@ def measure(
     probe, op, row, col, forces, refine_points=2, drop=0.0, window=0.01, steps=7, count=8,
     settle=None, record=None, cal_forces=None,
 ):
-    """The cal curve is taken at cal_forces (forces unless given) from settled readings. record,
-    where given, is called with the raw and cal curves before the SNM is taken."""
+    """The curves are taken from settled readings, the cal curve at cal_forces (forces unless
+    given). record, where given, is called with the raw and cal curves before the SNM is
+    taken."""
     if op not in SNM_OPS:
         raise ValueError(f"{op} is not an SNM op")
     decisions, points = probe.decisions, probe.points
     cal_forces = numpy.asarray(forces if cal_forces is None else cal_forces, dtype=float)
 
-    raw = {half: sweep(probe, op, row, col, half, forces, settle) for half in (0, 1)}
+    raw = {half: sweep(probe, op, row, col, half, forces, settle, settled=True) for half in (0, 1)}
     if refine_points:
         positions = corners(op, raw[0], raw[1])
         for half in (0, 1):

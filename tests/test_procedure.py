@@ -56,9 +56,9 @@ def test_measure_recovers_snm(op):
         for half in (0, 1)
     )
     assert 0 < changed <= refined_points(op, forces)
-    # on this probe, which settles at once, a settled reading takes three readings: one for
-    # each raw level, three for each cal level and each refined level
-    assert result.points == 8 * forces.size + 3 * refined_points(op, forces)
+    # on this probe, which settles at once, a settled reading takes three readings, and every
+    # raw, cal and refined level takes one
+    assert result.points == 12 * forces.size + 3 * refined_points(op, forces)
     assert result.flagged == []
     assert result.decisions == refined_points(op, forces) * 7 * 8
     assert probe.decisions - decisions == result.decisions
@@ -213,7 +213,7 @@ def test_settled_reading_extrapolates_one_exponential():
     assert probe.points == 4
 
 
-@pytest.mark.parametrize("tau", [4e-6, 30e-6])
+@pytest.mark.parametrize("tau", [15e-6, 30e-6])
 def test_settled_reading_doubles_its_interval_for_a_slow_pin(tau):
     probe, final = stepped(tau)
     reading = procedure.settled_reading(probe, 5e-6)
@@ -289,21 +289,21 @@ def test_refine_after_a_large_step_reads_the_settled_level():
 
 class BandSense(SlowSense):
     """A cal path whose cell-size TGs lose their overdrive in a band of levels: inside pin_band
-    the pin settles with a time constant of 200 us, and inside node_band the on-chip node is slow
-    too. The cell rows settle fast."""
+    the pin settles with a time constant of 100 us, and inside node_band with band_tau while the
+    on-chip node takes 50 us. The cell rows settle fast."""
 
-    def __init__(self, pin_band, node_band, **settings):
+    def __init__(self, pin_band, node_band, band_tau=400e-6, **settings):
         super().__init__(1e-6, node_tau=10e-9, **settings)
-        self.pin_band, self.node_band = pin_band, node_band
+        self.pin_band, self.node_band, self.band_tau = pin_band, node_band, band_tau
 
     def anchor(self):
         super().anchor()
         cal = self.state()[1] == 8
         inside = lambda band: cal and band[0] < self.force < band[1]
-        if self.meter:
-            self.active_tau = 200e-6 if inside(self.pin_band) else 1e-6
-        else:
-            self.active_tau = 50e-6 if inside(self.node_band) else 10e-9
+        if inside(self.node_band):
+            self.active_tau = self.band_tau if self.meter else 50e-6
+        elif inside(self.pin_band):
+            self.active_tau = 100e-6 if self.meter else 10e-9
 
     def apply_level(self, pin, volts):
         if pin == "force":
@@ -314,8 +314,11 @@ class BandSense(SlowSense):
             super().apply_level(pin, volts)
 
 
-def test_cal_sweep_reads_slow_levels_with_the_comparator_and_flags_the_band():
-    probe = BandSense((0.71, 0.87), (0.79, 0.85), noise=1e-6)
+@pytest.mark.parametrize("band_tau", [400e-6, 100e-6])
+def test_cal_sweep_reads_slow_levels_with_the_comparator_and_flags_the_band(band_tau):
+    # a band pin slower than BAND_TAU is flagged unread; a faster one is flagged because the
+    # comparator's level, on a node still settling, leaves its window
+    probe = BandSense((0.71, 0.87), (0.79, 0.85), band_tau, noise=1e-6)
     trimmed = procedure.trim(probe, settle=20e-6)
     forces = procedure.levels(probe.vdd, 0.02)
     curve, flagged = procedure.cal_sweep(probe, "read_snm", 2, 0, forces, drop=trimmed.drop,
