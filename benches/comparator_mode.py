@@ -98,13 +98,14 @@ def main():
             procedure.write_row(probe, row, values)
             before = probe.decisions
             coarse = procedure.levels(probe.vdd_cell, measure.COARSE_STEP)
-            rough = {half: procedure.sweep(probe, op, row, column, half, coarse, SETTLE) for half in (0, 1)}
+            rough = {half: procedure.sweep(probe, op, row, column, half, coarse, SETTLE, settled=True)
+                     for half in (0, 1)}
             left_corners, right_corners = procedure.corners(op, rough[0], rough[1])
             forces = measure.fine_levels(probe.vdd_cell, [*left_corners, *right_corners])
             try:
                 result = procedure.measure(probe, op, row, column, forces, refine_points=measure.REFINE_POINTS,
                                            drop=shift, window=measure.WINDOW, steps=measure.STEPS,
-                                           count=1, settle=SETTLE, cal_forces=coarse,
+                                           count=1, settle=SETTLE, cal_forces=coarse, taken=rough,
                                            record=lambda raw, cal, mode=mode: measure.write_curves(
                                                folder / f"curves_{mode}.txt", raw, cal))
             except ValueError as error:

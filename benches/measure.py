@@ -76,13 +76,15 @@ def main():
         procedure.write_row(probe, ROW, values)
 
         coarse = procedure.levels(probe.vdd_cell, COARSE_STEP)
-        rough = {half: procedure.sweep(probe, "read_snm", ROW, COLUMN, half, coarse, SETTLE) for half in (0, 1)}
+        rough = {half: procedure.sweep(probe, "read_snm", ROW, COLUMN, half, coarse, SETTLE, settled=True)
+                 for half in (0, 1)}
         left_corners, right_corners = procedure.corners("read_snm", rough[0], rough[1])
         forces = fine_levels(probe.vdd_cell, [*left_corners, *right_corners])
 
         result = procedure.measure(probe, "read_snm", ROW, COLUMN, forces, refine_points=REFINE_POINTS,
                                    drop=trimmed.drop, window=WINDOW, steps=STEPS, count=1, settle=SETTLE,
-                                   cal_forces=coarse, record=lambda raw, cal: write_curves(folder / "curves.txt", raw, cal))
+                                   cal_forces=coarse, taken=rough,
+                                   record=lambda raw, cal: write_curves(folder / "curves.txt", raw, cal))
         decisions, points = probe.decisions, probe.points
         time_points = probe.time_points
 

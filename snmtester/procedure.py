@@ -108,12 +108,17 @@ def write_row(probe, row, values):
     probe.configure("idle", 0, 0)
 
 
-def sweep(probe, op, row, col, half, forces, settle=None, settled=False):
+def sweep(probe, op, row, col, half, forces, settle=None, settled=False, taken=None):
     """Voltmeter readings at each force, taken settle after the step, or settled readings. A
-    settled sweep takes the extrapolation of a pin too slow to wait for."""
+    settled sweep takes the extrapolation of a pin too slow to wait for. A level that the curve
+    taken holds already keeps its reading."""
     probe.configure(op, row, col, half, 0)
+    known = {} if taken is None else dict(zip(numpy.round(taken.inputs, 9), taken.outputs))
     readings = []
     for force in forces:
+        if round(float(force), 9) in known:
+            readings.append(known[round(float(force), 9)])
+            continue
         probe.set_force(force)
         if not settled:
             readings.append(probe.read_sense(settle))
@@ -253,17 +258,20 @@ def flagged_corners(op, left, right, flagged, spacing):
 
 def measure(
     probe, op, row, col, forces, refine_points=2, drop=0.0, window=0.01, steps=7, count=8,
-    settle=None, record=None, cal_forces=None,
+    settle=None, record=None, cal_forces=None, taken=None,
 ):
     """The curves are taken from settled readings, the cal curve at cal_forces (forces unless
-    given). record, where given, is called with the raw and cal curves before the SNM is
+    given). taken, where given, holds settled curves of each half whose levels are not read
+    again. record, where given, is called with the raw and cal curves before the SNM is
     taken."""
     if op not in SNM_OPS:
         raise ValueError(f"{op} is not an SNM op")
     decisions, points = probe.decisions, probe.points
     cal_forces = numpy.asarray(forces if cal_forces is None else cal_forces, dtype=float)
 
-    raw = {half: sweep(probe, op, row, col, half, forces, settle, settled=True) for half in (0, 1)}
+    taken = taken or {}
+    raw = {half: sweep(probe, op, row, col, half, forces, settle, settled=True, taken=taken.get(half))
+           for half in (0, 1)}
     if refine_points:
         positions = corners(op, raw[0], raw[1])
         for half in (0, 1):

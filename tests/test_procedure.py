@@ -369,3 +369,19 @@ def test_setting_square_takes_the_smaller_lobe_in_both_orders():
     sides = [square.side for square in butterfly.squares(left, right).values()]
     assert first.side == pytest.approx(min(sides)) and second.side == pytest.approx(min(sides))
     assert max(sides) > min(sides) + 0.01
+
+
+def test_sweep_keeps_the_levels_it_has_taken():
+    probe = FakeProbe()
+    coarse = procedure.levels(probe.vdd, 0.1)
+    rough = procedure.sweep(probe, "read_snm", 3, 2, 0, coarse, settled=True)
+    forces = procedure.levels(probe.vdd, 0.05)
+    # a taken reading marked by an offset of 1 V must come back as it is
+    marked = butterfly.Curve(rough.inputs, rough.outputs + 1.0)
+    points = probe.points
+    fine = procedure.sweep(probe, "read_snm", 3, 2, 0, forces, settled=True, taken=marked)
+    assert probe.points - points == 3 * (forces.size - coarse.size)
+    again = numpy.isin(numpy.round(forces, 9), numpy.round(coarse, 9))
+    assert numpy.array_equal(fine.outputs[again], marked.outputs)
+    fresh = procedure.sweep(FakeProbe(), "read_snm", 3, 2, 0, forces)
+    assert numpy.allclose(fine.outputs[~again], fresh.outputs[~again], atol=1e-12)
