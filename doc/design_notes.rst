@@ -1144,3 +1144,107 @@ the lower leakage, which was not isolated. At tt the snm and
 drop figures are the same before and after the change (extracted core, both
 benches run on each): 0.0283 % hold, 0.0213 % read and 0.1645 % write error,
 and a raw drop of 0.0461 %.
+
+Settling with the 100 pF meter load
+-----------------------------------
+
+The settling bench steps the force through the cal path of column 2 in
+read_snm, with 100 pF and 1 GOhm on the sense pin. In its first part the
+meter bit is set, so the pin and its load follow the path. Between the parts
+the meter bit is cleared and set again at 0.3, 0.7 and 1.6 V. In the second
+part the bit is cleared, and the on-chip sense node drives the sampler alone.
+Each part has single steps (0.3, 0.8, 1.6, 0.8 and 0.3 V) and a staircase of
+5 mV steps from 0.55 to 0.9 V, held 20 us a step with the pin and 5 us with
+the node. The time constant of each level comes from three samples of its
+last half (``time_constant`` in benches/settling.py). It was run with ``signoff
+sim signoff/snm_probe.toml settling --corner ss_cold`` and ``--corner tt``
+(extracted core, 20,293 and 20,163 time points).
+
+.. list-table:: time constant of the staircase (us)
+   :header-rows: 1
+
+   * - force (V)
+     - pin, ss_cold
+     - node, ss_cold
+     - pin, tt
+     - node, tt
+   * - 0.55
+     - 3.3
+     - 0.01
+     - 1.1
+     - under 0.01
+   * - 0.60
+     - 6.2
+     - 0.02
+     - 1.2
+     - under 0.01
+   * - 0.65
+     - 14.6
+     - 0.05
+     - 1.4
+     - 0.01
+   * - 0.70
+     - 38.8
+     - 0.15
+     - 1.7
+     - under 0.01
+   * - 0.75
+     - 98
+     - 0.46
+     - 2.2
+     - 0.01
+   * - 0.80
+     - 209
+     - 1.72
+     - 3.1
+     - 0.01
+   * - 0.85
+     - 381
+     - 2.35
+     - 4.6
+     - 0.01
+   * - 0.90
+     - 762
+     - 1.19
+     - 7.1
+     - 0.02
+
+The single steps at ss_cold gave 1.0 us (to 0.3 V), 3.3 us (to 1.6 V) and
+177 to 218 us (to 0.8 V) on the pin, and 1.7 us on the node at 0.8 V. At tt
+every pin step settled with 0.7 to 4.8 us. Inside the ss_cold dead band the
+pin does not settle as one exponential: 300 us after the step from 0.3 to
+0.8 V it stood at 0.761 V, and the extrapolation of its last half still gave
+0.778 V. From 0.70 V downwards the pin at ss_cold settles with one time
+constant, and the node settles within 0.25 us up to 0.73 V.
+
+A cleared meter bit kicked the node by 1.7, 7.0 and 0.5 mV at 0.3, 0.7 and
+1.6 V at ss_cold, which came back within 0.1 mV after 18, 562 and 33 ns (at
+tt 13 to 26 ns). Setting the bit again moved the pin by at most 0.15 mV,
+within 0.1 mV after 2.5 us at ss_cold.
+
+The procedure takes its waits from these runs. A voltmeter reading is a
+settled reading, which extrapolates readings 1 us apart as one exponential
+and doubles the interval while successive moves shrink by less than 0.9. A pin
+whose time constant exceeds 40 us is not waited for. In the cal sweep its level
+goes to the comparator with the meter bit cleared, and past 150 us (from about
+0.77 V at ss_cold, where the node needs 1 us or more) the level is flagged and
+left out. A measurement fails when a corner of its square lies within one cal
+step of a flagged level. The wait after the meter bit clears stays at 1 us.
+
+The first settling runs saved every node of the 3.4 ms transient and held
+2.57 GB at ss_cold, over the 2.5 GB that a run may take. The bench now saves
+the three nodes that it reads. The runs above held 1.65 GB a minute after
+their start, and their peak was not recorded.
+
+Measure bench with the 100 pF load
+----------------------------------
+
+With the 100 pF load and 4 us of settling a level, the measure bench at tt
+stopped in its coarse sweep, before any refinement, with "left curve folds
+back in the rotated frame" (``signoff sim signoff/snm_probe.toml measure
+--corner tt``, extracted core). The curve was not saved, because the run
+stopped before it records its curves. The suspected cause is the first levels
+of each half's sweep, which start from the level that the pin was left at and
+rise towards vdd over several 25 mV steps with time constants of up to 7 us.
+Every sweep of the procedure now takes settled readings, and the SNM sweep
+keeps the coarse levels that the rough sweep has settled.

@@ -60,7 +60,8 @@ def trim_pins(code):
 class Probe(ABC):
     settle = 5e-6
     # wait after the meter bit clears, for the on-chip sense node to recover from the pin TG's
-    # charge; a set meter bit needs none beyond the reading's own settling
+    # charge: at most 0.56 us to within 0.1 mV outside the dead band in the settling bench at
+    # ss_cold. A set meter bit needs none beyond the settled reading's own.
     meter_clear_wait = 1e-6
 
     def __init__(self):
