@@ -91,13 +91,22 @@ model-records: rtl layout
 	signoff sim -j 2 signoff/snm_probe.toml trim --corner $(CORNER_LIST) --samples 8 --at temp=27 --at vdd=1.8 --out $(RECORDS)/trim
 	$(VENV)/bin/python doc/model_records.py $(RECORDS) doc
 
-# every configuration at once, ten runs while all three are busy and seven once the two analog ones
-# end, each shown whole when it ends
-SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(SIGNOFF_CONFIGS))
-JOBS_snm_probe := 7
-JOBS_sense_amp := 2
+# col_tg's whole-macro drop runs go first, so that snm_probe then has eight whole-macro runs at
+# once and no other beside them; sense_amp's comparator runs, small in memory, share the cores
+# from the start. Each configuration is shown whole when it ends.
+JOBS_col_tg := 5
+JOBS_sense_amp := 3
+JOBS_snm_probe := 8
+ifneq ($(sort $(SIGNOFF_CONFIGS)),signoff/col_tg.toml signoff/sense_amp.toml signoff/snm_probe.toml)
+$(error the signoff target runs col_tg, sense_amp and snm_probe; found $(SIGNOFF_CONFIGS))
+endif
 signoff: rtl layout
-	@$(MAKE) --no-print-directory -j $(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)
+	@$(MAKE) --no-print-directory -j 2 --output-sync=target signoff-sense_amp signoff-col_tg-snm_probe
+
+# snm_probe starts once col_tg has ended, whatever its verdict, and the pair fails if either does
+signoff-col_tg-snm_probe:
+	@status=0; $(MAKE) --no-print-directory signoff-col_tg || status=1; \
+	  $(MAKE) --no-print-directory signoff-snm_probe || status=1; exit $$status
 
 signoff-%:
 	@echo "== signoff run signoff/$*.toml"

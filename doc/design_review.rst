@@ -94,8 +94,11 @@ Plan review
      - A low-held input leaks up through its off force TG at ff_hot and fs_hot
        after a sweep that ends at vdd.
      - blocks at fs_hot
-     - The force pin is held at 0 V during reads, and the read window from
-       open to close stays under 200 ns.
+     - The read operation turns the row's force TGs off, so the force buses
+       keep the last sweep's level and the force pin, held at 0 V, does not
+       reach them. What protects the data is the short read window: the loop
+       stays open for under 200 ns, and the datasheet gives the slowest
+       cfg_clk that keeps it so.
      - The pattern bench at every corner, with a sweep to vdd before the
        readback. With the complementary top-plate reset and bypass off, signoff sim of the
        pattern bench read 0 of 128 bits wrong at each of the five corners
@@ -311,3 +314,138 @@ command's help, and each case was checked against the command's own text.
        schematic.
      - LVS of col_tg passed in the CI run, and the pattern bench there read 0
        of 128 bits wrong at every corner with the extracted col_tg.
+
+Review of the landed design at its bench
+----------------------------------------
+
+The landed design, with every row met on the extracted core, was reviewed in
+two rounds against the way a bench instrument would drive it: the tester's
+waits and loads, the comparator mode, the supplies and the CI time. R16, R20
+and R23 are taken up with the held offset at three sigma, and the
+comparator-mode runs of R18 and R25 with comparator mode at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R16
+     - A seed set trimmed at 27 C and 1.8 V holds 6.53 mV at ss, -40 C,
+       1.62 V, and the refine window then misses the comparator's level. That
+       set stands for about six sigma, it was never run hot, and every offset
+       is measured at vdd/2 while the tester decides near 0.3 V and 1.7 V.
+     - degrades
+     - A record that stands for three sigma, run hot and cold, a larger input
+       pair only where it misses 5 mV, and the refine window sized from the
+       held offset.
+     - Open: the three-sigma record at the four crossings and at 0.3 V,
+       vdd/2 and the upper decision level is not run yet.
+   * - R17
+     - Every bench loads the sense pin with 20 pF and 10 GOhm, while a meter
+       behind a metre of triax is 100 pF or more, and the pin TG stays on
+       while the comparator decides, so every wait is several times short.
+     - blocks
+     - The meter bit (din of the SNM ops) turns the pin TG off for
+       decisions. The datasheet states 100 pF and 1 GOhm as the largest load,
+       every bench carries it, and the waits come from the settling bench.
+     - The logic bench and the line bench check that a meter change moves
+       the pin TG alone. The settling bench at ss_cold and tt with the load,
+       meter set and cleared, and 5 mV staircases from 0.55 to 0.9 V, gave
+       the time constants in the design notes (extracted core), from which
+       the settled reading, its 40 us and 150 us limits and the 1 us wait
+       after the meter clears are set. The measure bench at tt with the load
+       and the meter bit: MEASURE_TT.
+   * - R18
+     - The corner figures of snm, hold and write come from DC sweeps, and the
+       only timed run at the corners, comparator mode, gave 2.92 % for write
+       at ss_cold. The settling bench never stepped through the corner levels,
+       and a cal curve read on the same staircase carries its lag into the
+       correction.
+     - degrades
+     - Staircases in the settling bench, the cal curve from settled
+       readings, and comparator mode run again at every corner.
+     - The settling bench's staircases at ss_cold and tt (design notes). The
+       cal curve and every sweep take settled readings (tests/test_procedure.py
+       holds a slow pin, a falling pin, a drifting pin and a cal band). Open:
+       the comparator-mode record at every corner is not run on this
+       procedure yet (signoff/pending, comparator_mode).
+   * - R19
+     - With vdd at 1.62 V and vdd_cell at 1.98 V, the off pfets of every array
+       TG and the precharge conduct and the periphery's drains are forward
+       biased, and every bench ties vdd_cell to vdd.
+     - degrades
+     - vdd_cell at or below vdd, and the force at or below vdd_cell, stated
+       in the datasheet and kept by the tester package, which has a
+       cell-supply level of its own.
+     - tests/test_instrument.py refuses a force above vdd_cell. ``make
+       cell-supply`` at ff_hot with vdd 1.98 V and vdd_cell 1.62 V gave a raw
+       drop of 0.0024 % and hold, read and write errors of 0.067, 0.065 and
+       0.242 % (extracted core, design notes).
+   * - R20
+     - The trim search takes one decision a code against 0.49 mV rms of
+       input noise, so about one trim in five stops a code off, and the
+       offset rows are judged on noiseless transients.
+     - degrades
+     - On an instrument the search takes 32 or more decisions a code, and the
+       model budgets the residual as half a step plus 3 sigma_n / sqrt(N).
+     - Open: the Monte-Carlo run of the search in the model and the record
+       with a noise source at the input are not run yet.
+   * - R21
+     - The CI run took 101.5 minutes on a slower 8-core machine, near CI's
+       hard limit, with the pattern runs starting up to 41 minutes late.
+     - degrades
+     - The rows are listed longest run first, function_corners is split by
+       inverse, the trim sweep runs once, in snm_probe, and the budget table is
+       rebuilt from runs, time points and cost a point.
+     - The locked limits are copied into signoff/. The signoff target runs
+       col_tg first and then snm_probe at eight runs, with sense_amp beside
+       them (Makefile). The clean-clone CI run: CI_RUN. The 30-minute aim
+       stays unmet (signoff/pending, ci_time).
+   * - R22
+     - With vdd 1.98 V and vdd_cell 1.62 V, the wordline at vdd boosts the
+       pass gates of a cell supplied at 1.62 V, and the bare cell's wordline
+       sits at vdd too.
+     - degrades
+     - The wordline's last stage runs from vdd_cell, and the bare cell's
+       wordline and bitlines sit at vdd_cell in every bench.
+     - tests/test_row_driver.py checks the port and every instance. The R19
+       snm run has the bare cell at vdd_cell on every node, and the tt
+       figures of snm and drop did not move with the change (design notes).
+   * - R23
+     - Twice the input pair's area gives 0.71 times the mismatch, less once
+       the top plates share the signal, and the recorded seed set stands for
+       six sigma.
+     - degrades
+     - Decide the record's sigma, run it extracted at the four crossings, and
+       grow the pair with the sampling capacitors only if it misses.
+     - Open: taken up with R16.
+   * - R24
+     - Any change of the registered configuration sends the array through
+       its cut phase, so clearing the meter bit before a decision would float
+       the cells' inputs and disturb the sense node.
+     - blocks
+     - The meter bit drives only the pin TG and is kept out of the
+       break-before-make sequence.
+     - The logic bench (logic_tb, 471 meter edges, no failure) and the line
+       bench on the transistors (ctrl_lines at tt: two meter steps, eight
+       edges, no miss) assert that a meter change moves only the pin TG and
+       that the pin TG is off in read. The wait after the meter clears is
+       1 us in the datasheet, from the settling bench (node within 0.1 mV
+       after 0.56 us at ss_cold).
+   * - R25
+     - Near the ss_cold dead band two cell-size TGs behind 100 pF give time
+       constants of 60 to 240 us, so readings 1 us apart stop with millivolts
+       still to come, and the lag enters the correction at the square's
+       corner.
+     - blocks at ss_cold
+     - Cal levels whose pin is too slow are read by the comparator with the
+       meter cleared, and levels inside the band are flagged.
+     - The settling bench at ss_cold gave 39 us at 0.70 V, 98 us at 0.75 V and
+       209 us at 0.80 V on the pin, and at most 0.25 us on the node up to
+       0.73 V. tests/test_procedure.py reads a cal band by the comparator,
+       flags its inner levels, and fails a measurement whose corner lies next
+       to a flagged level. Open: the ss_cold comparator-mode record.
