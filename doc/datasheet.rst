@@ -54,6 +54,7 @@ Pins
    * - sense
      - analog out
      - sense node, through the pin TG, for a voltmeter of 1 GOhm or more
+       with at most 100 pF of meter and cable
    * - vref
      - analog in
      - comparator reference
@@ -225,9 +226,13 @@ with the pin TG off. After 20 ns
 of tracking the tester raises clk, reads out 45 ns later, and configures the
 next read or idle, whose second edge closes the cuts. The loop must stay open
 for under 200 ns, because at 125 C a low-held input leaks up through its off
-force TG. At the cfg_clk of 125 MHz used here a read holds the loop open for
+force TG. The loop opens on the third cfg_clk edge of the read and closes on
+the second edge of the next configuration, so it stays open for three cfg_clk
+periods, the 20 ns of tracking and the 45 ns of the decision, and about 12 ns
+of line delay. At the cfg_clk of 125 MHz used here a read holds the loop open for
 at most 101.2 ns (pattern bench of the CI run at every corner, extracted
-core). open and close give the same steps one at a
+core). The slowest cfg_clk that keeps it under 200 ns has a period of 41 ns
+(24.4 MHz). open and close give the same steps one at a
 time.
 
 .. list-table:: cfg_clk edges a step needs

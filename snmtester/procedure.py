@@ -127,6 +127,8 @@ def sweep(probe, op, row, col, half, forces, settle=None, settled=False, taken=N
             readings.append(settled_reading(probe, settle).value)
         except SlowPin as slow:
             readings.append(slow.estimate)
+        except ValueError as error:
+            raise ValueError(f"{op} row {row} half {half} at {force:.4g} V force: {error}") from None
     return Curve(numpy.asarray(forces, dtype=float), numpy.asarray(readings))
 
 
@@ -142,13 +144,20 @@ def settled_reading(probe, settle=None, tolerance=SETTLE_TOLERANCE, interval=SET
     estimate, tau = None, 0.0
     for _ in range(readings):
         early, late = values[-2] - values[-3], values[-1] - values[-2]
-        if abs(late) <= floor:
+        if max(abs(early), abs(late)) <= floor:
             return Reading(values[-1], tau)
         ratio = late / early if early else math.inf
-        if ratio <= 0 and abs(late) <= tolerance:
+        small = max(abs(early), abs(late)) <= tolerance
+        if ratio <= 0 and small:
             # moves of alternating sign and under the tolerance are the meter's noise
             return Reading((values[-1] + values[-2]) / 2, tau)
-        if 0 < ratio < 1:
+        if ratio >= 1:
+            if small:
+                return Reading(values[-1], tau)
+            # moves that do not shrink: a half-cell near its trip point slews the pin through
+            # its high output resistance, far slower than any wait
+            raise SlowPin(values[-1], math.inf)
+        if ratio > 0:
             tau = interval / math.log(1 / ratio)
             rest = late * ratio / (1 - ratio)
             latest = values[-1] + rest
@@ -210,10 +219,12 @@ def refine(probe, data, indices, drop=0.0, window=0.01, steps=7, count=8, settle
         probe.set_force(data.inputs[index])
         try:
             centre = settled_reading(probe, settle).value + drop
+            level = comparator_level(probe, centre, window, steps, count)
         except SlowPin as slow:
-            # the extrapolation from the first readings is the best centre there is
+            # the on-chip node settles fast once the meter is cleared, but the pin's estimate
+            # is rough, so the window widens fourfold at the same resolution
             centre = slow.estimate + drop
-        level = comparator_level(probe, centre, window, steps, count)
+            level = comparator_level(probe, centre, 4 * window, steps + 2, count)
         if level is None:
             raise ValueError(
                 f"comparator level at {data.inputs[index]:.4g} V force lies outside the "

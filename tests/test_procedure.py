@@ -264,9 +264,31 @@ def drifting(rate, growth):
     return probe
 
 
+def test_settled_reading_of_a_pin_that_slews_is_a_slow_pin():
+    # moves that grow, as a half-cell near its trip point slewing the pin, give no time constant
+    probe = drifting(0.0, 1e9)
+    with pytest.raises(procedure.SlowPin) as caught:
+        procedure.settled_reading(probe, 5e-6)
+    assert caught.value.tau == math.inf
+    assert caught.value.estimate == pytest.approx(probe.sense())
+    assert probe.points == 3
+
+
+class Toggling(SlowSense):
+    """A pin that swings 10 mV either side of its level with a 2 us period, so that readings
+    1 us apart alternate and never settle."""
+
+    def sense(self):
+        elapsed = self.time - self.changed
+        return FakeProbe.sense(self) + 0.01 * math.cos(2 * math.pi * elapsed / 2e-6)
+
+
 def test_settled_reading_that_never_settles_fails():
+    probe = Toggling(1e-6)
+    probe.configure("hold_snm", 8, 0, 0, 0)
+    probe.set_force(1.5)
     with pytest.raises(ValueError, match="still moved"):
-        procedure.settled_reading(drifting(0.0, 1e9), 5e-6)
+        procedure.settled_reading(probe, 5e-6)
 
 
 def test_settled_reading_of_a_steady_drift_is_a_slow_pin():
