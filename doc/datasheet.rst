@@ -167,10 +167,10 @@ points.
      - decisions
    * - 1 trim
      - At 27 C and 1.8 V only. hold_snm on row 8 of the column, force and
-       vref at vdd/2. The cal path's drop at vdd/2 is read on the voltmeter
-       20 us after the force step and kept. The signed code is bisected
-       between -127 and 127 until the decisions split. The code is then held
-       for every later condition.
+       vref at vdd/2. The cal path's drop at vdd/2 is a settled voltmeter
+       reading, taken from 20 us after the force step, and is kept. The
+       signed code is bisected between -127 and 127 until the decisions
+       split. The code is then held for every later condition.
      - 10
    * - 2 write the row
      - write of each column in turn with the pattern to be measured, 200 ns a
@@ -178,38 +178,62 @@ points.
      - 0
    * - 3 coarse sweep
      - read_snm (or hold_snm, write_snm) on the cell, both halves, force in
-       25 mV steps from 0 to vdd, voltmeter read 4 us after each force step of
-       100 ns. The square's corners are found on these curves.
+       25 mV steps from 0 to vdd_cell, a settled voltmeter reading at each
+       level, the first 4 us after a force step of 100 ns. The square's
+       corners are found on these curves.
      - 0
    * - 4 fine sweep
-     - the same, with 5 mV steps within 40 mV of each corner added to the
-       coarse levels.
+     - settled readings at 5 mV steps within 40 mV of each corner. The coarse
+       levels keep their readings.
      - 0
    * - 5 refine
      - two force levels nearest each corner, on each half. vref is bisected in
-       six steps of a 10 mV window centred on the voltmeter reading plus the
-       trim drop (0.16 mV resolution). The reading is taken once the sense
-       pin has settled: readings 1 us apart, after the sweep's settling, until
-       two agree within 0.03 mV (at most 40), because the step from the
-       sweep's last level leaves the pin about 9 mV short after 5 us at tt
-       (scratch run, schematic with the extracted comparator and col_tg;
-       design notes).
+       six steps of a 10 mV window centred on the settled voltmeter reading
+       plus the trim drop (0.16 mV resolution). Where the pin is too slow to
+       settle, the window is four times as wide, with two more steps.
      - 48
    * - 6 cal curve
-     - the same op on row 8 of the same column at the levels of step 4, read
-       on the voltmeter.
-     - 0
+     - the same op on row 8 of the same column, at the coarse levels, from
+       settled readings. A level whose pin is slower than 40 us is read by
+       the comparator with the meter bit cleared, and one slower than 150 us,
+       or whose comparator level leaves its window, is flagged and left out.
+     - 0 at tt
    * - 7 subtract
      - half the cal error e(v), force minus sensed level, comes off each side:
        the input becomes F - e(F)/2 and the output s + e(s)/2. The square is
-       taken on the corrected curves.
+       taken on the corrected curves. The measurement fails where a corner of
+       the square lies within one cal step of a flagged level.
      - 0
 
 The measurement destroys the row's data, so the tester writes the row again
-afterwards. Inside the TG dead band at ss_cold (near 0.8 V) the sense node
-does not settle within any practical wait, and near the levels that set the
-SNM (0.3 and 1.6 V) it needs 5.2 us there, so the tester waits at least 6 us a
-point at that corner (settling bench, design notes).
+afterwards.
+
+Sense-pin load and waits
+------------------------
+
+The procedure is set for at most 100 pF of meter and cable on the sense pin
+and a meter of 1 GOhm, the load of every bench. The pin TG is on only while
+the meter bit is set. The tester sets it for every voltmeter reading and clears
+it for every comparator decision, so the comparator's input never carries the
+cable.
+
+Through the cell-size TGs of the path the pin settles with time constants of
+1 to 7 us at tt, and at ss_cold from 3 us at 0.55 V to 39 us at 0.70 V and
+hundreds of microseconds inside the dead band near 0.8 V, where it no longer
+settles as one exponential (settling bench, extracted core, design notes). A
+voltmeter reading is therefore a settled reading. Readings are taken 1 us
+apart, from the sweep's settling on, and three of them are extrapolated as one
+exponential. The reading ends when the rest to come, or the change between two
+estimates, is under 0.05 mV. While successive moves shrink by less than 0.9,
+the interval doubles. A pin slower than 40 us is not waited for, and a pin
+whose moves do not shrink (a half-cell slewing the pin near its trip point)
+counts as slower.
+
+With the meter bit cleared the on-chip sense node settles within 0.25 us up to
+0.73 V at ss_cold and within 0.02 us at tt. Clearing the bit kicks the node by
+up to 7 mV, back within 0.1 mV after 0.56 us at ss_cold, so the tester waits
+1 us after it before a decision. Setting the bit needs no wait beyond the
+settled reading.
 
 Hold and read SNM are the side of the largest square in the smaller lobe of
 the butterfly, by the 45-degree rotation method. Write SNM is the side of the
