@@ -1248,3 +1248,20 @@ of each half's sweep, which start from the level that the pin was left at and
 rise towards vdd over several 25 mV steps with time constants of up to 7 us.
 Every sweep of the procedure now takes settled readings, and the SNM sweep
 keeps the coarse levels that the rough sweep has settled.
+
+The next run, with settled readings to 0.05 mV in every sweep, stopped in the
+coarse sweep at 0.75 V force (read_snm, row 5, half 0, tt): "the sense reading
+still moved by 1.89 mV in 2 us after 16 extrapolations". A short run of the
+same steps (0.6 to 0.8 V, forty readings 1 us apart at each level, extracted
+core) saved the half-cell's input and output, the column and global q buses and
+the sense node. Every node of the path followed the pin to within 2 mV, so the
+cell's own output drives the 100 pF through the sense TGs. At 0.75 V that
+output settled with a time constant that grew from 8 to 10 us, and at 0.775 V
+from 8 to 14 us, because the half-cell's output resistance rises towards its
+trip point. Such a pin does not settle as one exponential, and its estimates
+move by more than 0.05 mV a reading. Against the DC sweep of the snm bench at
+the same levels, the extrapolation to 0.5 mV missed by 0.3 to 5 mV. The curves
+and the centre of each refinement therefore take settled readings to 0.5 mV,
+and the cal curve, whose path holds no cell and settles as one exponential,
+keeps 0.05 mV. The levels at the square's corners come from the comparator,
+whose node settles within 0.02 us at tt once the meter bit is cleared.

@@ -22,6 +22,11 @@ WRITE_TIME = 200e-9
 # FAST_RATIO, because the extrapolation then rests on moves too small against a meter's noise.
 SETTLE_INTERVAL = 1e-6
 SETTLE_TOLERANCE = 0.05e-3
+# A cell's output drives the pin through its own output resistance, which grows towards the
+# trip point, so the pin settles slower than one exponential there (design notes). The curves
+# and the centre of a refinement take a looser tolerance, because the comparator, not the
+# voltmeter, gives the levels at the square's corners.
+SWEEP_TOLERANCE = 0.5e-3
 SETTLE_FLOOR = 2e-6
 SETTLE_READINGS = 16
 FAST_RATIO = 0.9
@@ -124,7 +129,7 @@ def sweep(probe, op, row, col, half, forces, settle=None, settled=False, taken=N
             readings.append(probe.read_sense(settle))
             continue
         try:
-            readings.append(settled_reading(probe, settle).value)
+            readings.append(settled_reading(probe, settle, tolerance=SWEEP_TOLERANCE).value)
         except SlowPin as slow:
             readings.append(slow.estimate)
         except ValueError as error:
@@ -218,7 +223,7 @@ def refine(probe, data, indices, drop=0.0, window=0.01, steps=7, count=8, settle
     for index in sorted(set(indices)):
         probe.set_force(data.inputs[index])
         try:
-            centre = settled_reading(probe, settle).value + drop
+            centre = settled_reading(probe, settle, tolerance=SWEEP_TOLERANCE).value + drop
             level = comparator_level(probe, centre, window, steps, count)
         except SlowPin as slow:
             # the on-chip node settles fast once the meter is cleared, but the pin's estimate

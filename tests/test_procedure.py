@@ -407,3 +407,15 @@ def test_sweep_keeps_the_levels_it_has_taken():
     assert numpy.array_equal(fine.outputs[again], marked.outputs)
     fresh = procedure.sweep(FakeProbe(), "read_snm", 3, 2, 0, forces)
     assert numpy.allclose(fine.outputs[~again], fresh.outputs[~again], atol=1e-12)
+
+
+def test_settled_sweep_of_a_slow_pin_reads_every_level():
+    # a 5 us pin: 4 us after each 50 mV step about 22 mV would be missing without extrapolation
+    probe = SlowSense(5e-6)
+    forces = procedure.levels(probe.vdd, 0.05)
+    curve = procedure.sweep(probe, "read_snm", 3, 2, 0, forces, settle=4e-6, settled=True)
+    truth = FakeProbe().half_cell("read_snm", 0, forces - FakeProbe().path_drop(forces) / 2)
+    truth = truth - FakeProbe().path_drop(truth) / 2
+    assert numpy.abs(curve.outputs - truth).max() < procedure.SWEEP_TOLERANCE
+    plain = procedure.sweep(SlowSense(5e-6), "read_snm", 3, 2, 0, forces, settle=4e-6)
+    assert numpy.abs(plain.outputs - truth).max() > 20 * procedure.SWEEP_TOLERANCE
