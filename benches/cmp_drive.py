@@ -18,7 +18,12 @@ CELLS = ("cmp_bias", "cmp_sampler", "cmp_latch", "cmp_trim", "cmp_sr", "cmp_phas
 
 # the project's reltol of 1e-4 moved the trip point of single codes by up to 0.2 mV; 6e-5 stays
 # within 0.02 mV of 3e-5 and costs a fifth less time
-OPTIONS = ".options klu reltol=6e-5"
+RELTOL = "6e-5"
+OPTIONS = f".options klu reltol={RELTOL}"
+# Decisions far from the trip point can run at 1e-3, about 100 time points against 350, which
+# moves the trip point by up to 3.3 mV (extracted, tt). ngspice copies the options into a
+# transient when it starts, so the tolerance changes only with a restart.
+LOOSE_RELTOL = "1e-3"
 
 
 def code_pins(code):
@@ -77,10 +82,11 @@ class Bench(Session):
 
     earlier_points = 0
 
-    def restart(self, temp):
+    def restart(self, temp=None):
         self.check_open()
         self.earlier_points += self.points
-        self.library.command(f"option temp={float(temp)!r}")
+        if temp is not None:
+            self.library.command(f"option temp={float(temp)!r}")
         for name, schedule in self.schedules.items():
             self.schedules[name] = Schedule(schedule.values[-1])
         self.started = False
@@ -95,6 +101,8 @@ class Comparator:
         self.session = Bench(text, max_step=10e-9)
         self.vdd = vdd
         self.decisions = 0
+        self.loose_decisions = 0
+        self.loose = False
         self.code = code
         self.input = 0.0
         self.levels(vdd, code, 0.0)
@@ -137,6 +145,16 @@ class Comparator:
         self.session.restart(temp)
         self.levels(vdd, self.code, self.input)
 
+    def tolerance(self, loose):
+        """Loose or tight decisions from here on. A change restarts the transient from the
+        operating point at the present levels, which costs about 25 time points."""
+        if bool(loose) == self.loose:
+            return
+        self.session.library.command(f"option reltol={LOOSE_RELTOL if loose else RELTOL}")
+        self.loose = bool(loose)
+        self.session.restart()
+        self.levels(self.vdd, self.code, self.input)
+
     def decide(self):
         """One decision on the input applied in the last track phase: True where out is high just
         before clk falls."""
@@ -144,6 +162,7 @@ class Comparator:
         session.set("vclk", self.vdd, EDGE)
         session.advance(HALF - READ_BEFORE_FALL)
         self.decisions += 1
+        self.loose_decisions += self.loose
         return session.voltage("out") > self.vdd / 2
 
     def track(self, difference=None, code=None):

@@ -2,7 +2,14 @@
 offset with that code at the run's own supply and temperature, one mismatch sample a run.
 
 The search and the measurement share one ngspice session: the circuit is loaded once, so its
-mismatch draw stays, and the transient is started again at the run's temperature."""
+mismatch draw stays, and the transient is started again at the run's temperature.
+
+The search runs in two passes. The first decides at the loose tolerance and stops once the
+search has narrowed to NEAR codes. The second decides at the tight tolerance but takes the first
+pass's decision at any code more than NEAR codes from where that pass stopped. Its code is kept
+where both decisions it rests on were tight ones, and is then the code that a search at the tight
+tolerance alone finds, since the decisions change monotonically with the code. Otherwise the
+search is repeated at the tight tolerance."""
 
 import sys
 from pathlib import Path
@@ -17,6 +24,11 @@ from snmtester.search import OutOfRange, trim_search  # noqa: E402
 
 SEARCH_TEMP = 27.0
 SEARCH_VDD = 1.8
+
+# 8 codes are 4 to 6 mV at tt, more than the 3.3 mV by which the loose tolerance moves the trip
+# point; where a rough decision is wrong all the same, the check at the end of search repeats the
+# search at the tight tolerance
+NEAR = 8
 
 # bisection windows and steps of each offset, 40 uV a step (160 uV for the offset before trim,
 # which has no limit); a result at the edge of its window is measured again over the whole range
@@ -34,6 +46,56 @@ def search_decision(comparator, code):
     return float(high)
 
 
+def settle(decide):
+    """Code of the tester's search, or the nearer end where the split lies past the range."""
+    try:
+        return trim_search(decide).code, False
+    except OutOfRange as error:
+        return error.code, True
+
+
+class Narrowed(Exception):
+    pass
+
+
+def search(comparator):
+    """Trim code by a loose pass and a tight pass of the tester's search."""
+    rough, tight = {}, {}
+
+    def loose_decision(code):
+        # the search halves its bracket a step, so a step this short leaves it NEAR codes wide
+        if rough and abs(code - list(rough)[-1]) <= NEAR // 2:
+            raise Narrowed(code)
+        rough[code] = search_decision(comparator, code)
+        return rough[code]
+
+    def tight_decision(code):
+        if code not in tight:
+            tight[code] = search_decision(comparator, code)
+        return tight[code]
+
+    def decision(code):
+        if code in rough and abs(code - guess) > NEAR:
+            return rough[code]
+        return tight_decision(code)
+
+    comparator.tolerance(loose=True)
+    try:
+        guess, _ = settle(loose_decision)
+    except Narrowed as narrowed:
+        guess = narrowed.args[0]
+    comparator.tolerance(loose=False)
+    code, outside = settle(decision)
+
+    # the decisions the result rests on: both ends past the range, else the code and its
+    # neighbour across the split
+    rising = decision(127) > decision(-127)
+    basis = (-127, 127) if outside else (code, code - 1 if rising else code + 1)
+    if any(tight_decision(other) != decision(other) for other in basis):
+        code, _ = settle(tight_decision)
+    return code
+
+
 def offset_at(comparator, code, window, steps):
     comparator.track(0.0, code)
     offset = comparator.offset(-window, window, steps)
@@ -48,11 +110,8 @@ def main():
     with Comparator(folder, header, SEARCH_VDD) as comparator:
         if temp != SEARCH_TEMP:
             comparator.restart(SEARCH_TEMP, SEARCH_VDD)
-        try:
-            code = trim_search(lambda code: search_decision(comparator, code)).code
-        except OutOfRange as error:
-            # the offset lies past the trim range: the nearer end is held and measured like any code
-            code = error.code
+        # where the offset lies past the trim range, the nearer end is held and measured like any code
+        code = search(comparator)
         figures = {"trim_code": code}
         if (temp, vdd) == (SEARCH_TEMP, SEARCH_VDD):
             trimmed = offset_at(comparator, code, *TRIMMED)
@@ -63,9 +122,11 @@ def main():
             comparator.restart(temp, vdd)
             figures["offset_held_mv"] = abs(offset_at(comparator, code, *HELD)) * 1e3
         decisions, points = comparator.decisions, comparator.points
+        loose = comparator.loose_decisions
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"decisions = {decisions}")
+    print(f"loose_decisions = {loose}")
     print(f"time_points = {points}")
 
 

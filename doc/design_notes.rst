@@ -1090,3 +1090,91 @@ core). The settling bench first stopped on the extracted comparator, because
 it saved the bottom plate by its schematic name (xsampler.bp), which the
 extracted netlist flattens to xsampler_bp; it now takes the name from the
 netlist it is given.
+
+Loose decisions of the trim search
+----------------------------------
+
+ngspice copies its options into a transient when the transient starts, so
+``option reltol`` between the halted segments of a running transient has no
+effect. In one session on the extracted comparator (tt, 27 C, 1.8 V, the
+netlist of the first trim sample), decisions took 344 time points at 6e-5 and
+still 344 after ``option reltol=3e-3``. A restart from the operating point takes
+the new value and costs 25 time points and 0.1 to 0.3 s. The looser settings,
+each in a restarted transient of that session, bisected codes 0, 60, -100 and
+120 as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - time points a decision
+     - trip point moved by (mV)
+   * - 6e-5
+     - 350
+     - reference
+   * - 2e-4
+     - 210
+     - 0.25 (code 0 only)
+   * - 5e-4
+     - 136
+     - 0.9 (code 0 only)
+   * - 1e-3
+     - 100
+     - 0.08 to 3.3
+   * - 3e-3
+     - 55
+     - 1.2 to 5.4
+   * - 1e-2
+     - 42
+     - 2.7 to 8
+
+A decision therefore runs at 1e-3 only where it lies several millivolts from the
+trip point. The trim sweep has almost no such decisions, because each code
+starts from the offset that the codes below it predict. When the sweep's
+steps are replayed on its own offsets, 631 of the 655 decisions at tt and 675
+of the 747 at ss_cold lie within 0.1 mV of the trip point, and all but 5 lie
+within 1 mV. The sweep is left as it was. Its floor is two decisions a code
+(the prediction and one step of 0.05 mV).
+
+The trim search runs first at 1e-3 and stops once it has narrowed to 8 codes
+(``NEAR`` in benches/trim.py). It then runs again at 6e-5 and takes the loose
+pass's decision at every code more than 8 codes from where that pass stopped.
+Its result is kept only if the two codes it rests on (the code and its
+neighbour across the split, or both ends when the split lies past the range)
+were decided at 6e-5. Because the decisions change monotonically with the code,
+that result is the code of a search at 6e-5 alone. If either of the two codes
+was a loose decision and is contradicted at 6e-5, the whole search runs again at
+6e-5. A search takes 7 loose and about 5 tight decisions in place of 10 tight
+ones. The offsets after the search keep their bisections at 6e-5, because their
+windows lie within the loose setting's error of the trip point.
+
+The trim bench was run with two samples before and after the change on the
+extracted comparator (``signoff sim signoff/snm_probe.toml trim --corner tt
+--samples 2``, runs trim_tt_before and trim_tt_after, and the same at ss_cold).
+Every figure of all 20 runs (trim_code, offset_trimmed_mv, offset_held_mv,
+offset_untrimmed_mv) came out identical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - runs (10 each)
+     - decisions, of them loose
+     - time points
+   * - trim_tt_before
+     - 194, 0
+     - 66,273
+   * - trim_tt_after
+     - 214, 70
+     - 56,283
+   * - trim_ss_cold_before
+     - 194, 0
+     - 66,571
+   * - trim_ss_cold_after
+     - 214, 70
+     - 56,501
+
+A run at 27 C went from about 8,600 to 7,600 time points and a run with the
+code held from about 6,200 to 5,200. The held run at tt, -40 C and 1.62 V
+(sample 1), run alone by hand on the same netlist, took 27.6 and 30.0 s before
+and 21.3 and 21.4 s after. The wall times of the signoff runs (4:25 at tt both
+times, 4:58 and 4:43 at ss_cold) were set by other jobs on the shared machine.

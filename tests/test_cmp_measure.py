@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import noise  # noqa: E402
 import trim  # noqa: E402
 import trimsweep  # noqa: E402
-from cmp_drive import SimulationError, code_pins, environment  # noqa: E402
+from cmp_drive import Bench, SimulationError, code_pins, environment  # noqa: E402
 from cmp_measure import (  # noqa: E402
     BOLTZMANN,
     input_noise,
@@ -342,3 +342,33 @@ def test_sweep_without_recovery_fails_where_the_transient_stops():
     model = StoppingLatch(40, 0.24e-3)
     with pytest.raises(SimulationError):
         trimsweep.sweep(model)
+
+
+RC = """rc through an external source
+vin in 0 dc 0 external
+r1 in out 1k
+c1 out 0 1n
+.options reltol=1e-6
+.end
+"""
+
+
+def pulse_points(bench):
+    start = bench.points
+    for level in (1.0, 0.0):
+        bench.set("vin", level, 1e-9)
+        bench.advance(3e-6)
+    return bench.points - start
+
+
+def test_tolerance_changes_at_a_restart_only():
+    # Comparator.tolerance rests on this: a resumed transient keeps the options it started with
+    with Bench(RC, max_step=1e-6) as bench:
+        bench.advance(1e-6)
+        pulse_points(bench)
+        tight = pulse_points(bench)
+        bench.library.command("option reltol=1e-2")
+        assert pulse_points(bench) == tight
+        bench.restart()
+        bench.advance(1e-6)
+        assert pulse_points(bench) < 0.6 * tight

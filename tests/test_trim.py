@@ -61,3 +61,65 @@ def test_search_decision_is_high_or_low():
     assert trim.search_decision(comparator, -2) == 1.0
     assert trim.search_decision(comparator, 0) == 0.0
     assert comparator.code == 0
+
+
+class Searching:
+    """Decides high above a boundary code, or below it where the decisions fall with the code.
+    At the loose tolerance the boundary moves by shift codes."""
+
+    def __init__(self, boundary, shift=0.0, rising=True, garbled=False):
+        self.boundary, self.shift, self.rising, self.garbled = boundary, shift, rising, garbled
+        self.code, self.loose = 0, False
+        self.tight_decisions = self.loose_decisions = 0
+
+    def track(self, difference=None, code=None):
+        if code is not None:
+            self.code = code
+
+    def tolerance(self, loose):
+        self.loose = loose
+
+    def decide(self):
+        if self.loose:
+            self.loose_decisions += 1
+        else:
+            self.tight_decisions += 1
+        if self.garbled:
+            return 2
+        boundary = self.boundary + (self.shift if self.loose else 0.0)
+        return self.code > boundary if self.rising else self.code < boundary
+
+
+def tight_search(boundary, rising):
+    comparator = Searching(boundary, rising=rising)
+    code, _ = trim.settle(lambda code: trim.search_decision(comparator, code))
+    return code, comparator.tight_decisions
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("boundary, shift", [(-40.5, 0.0), (17.5, 3.0), (17.5, -5.0), (120.5, 6.0), (-3.5, 2.0)])
+def test_search_finds_the_code_of_a_tight_search(boundary, shift, rising):
+    comparator = Searching(boundary, shift, rising)
+    expected, decisions = tight_search(boundary, rising)
+    assert trim.search(comparator) == expected
+    assert comparator.tight_decisions < decisions
+    assert comparator.loose_decisions <= decisions
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("shift", [25.0, -60.0])
+def test_search_repeats_a_rough_pass_that_went_wrong(shift, rising):
+    comparator = Searching(10.5, shift, rising)
+    assert trim.search(comparator) == tight_search(10.5, rising)[0]
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("boundary, shift", [(140.5, 0.0), (-150.5, 4.0), (124.5, 9.0), (-126.5, -2.0)])
+def test_search_at_or_past_the_end_holds_the_code_of_a_tight_search(boundary, shift, rising):
+    comparator = Searching(boundary, shift, rising)
+    assert trim.search(comparator) == tight_search(boundary, rising)[0]
+
+
+def test_search_with_a_garbled_decision_fails():
+    with pytest.raises(ValueError):
+        trim.search(Searching(3.5, garbled=True))
