@@ -1134,7 +1134,10 @@ starts from the offset that the codes below it predict. When the sweep's
 steps are replayed on its own offsets, 631 of the 655 decisions at tt and 675
 of the 747 at ss_cold lie within 0.1 mV of the trip point, and all but 5 lie
 within 1 mV. The sweep is left as it was. Its floor is two decisions a code
-(the prediction and one step of 0.05 mV).
+(the prediction and one step of 0.05 mV). Run again at tt after the change
+(``signoff sim signoff/snm_probe.toml trimsweep --corner tt``, extracted), it
+gave the same offset at every code and the same 655 decisions and 226,863
+time points as before.
 
 The trim search runs first at 1e-3 and stops once it has narrowed to 8 codes
 (``NEAR`` in benches/trim.py). It then runs again at 6e-5 and takes the loose
