@@ -6,6 +6,7 @@ one cell that ends at vdd, at once a write to another row of that column, then r
 swept column, each after a read of the opposite value in the column beside it.
 """
 
+import os
 import sys
 from pathlib import Path
 
@@ -42,6 +43,15 @@ for _row, _column in sorted(set(STEP_READS + SWEEP_READS)):
 AT_EDGE = ("snode", "bp", "bn", "vip", "vim", "vcm")
 
 
+def path_nodes(netlist_text):
+    """The nodes to save; an extracted comparator flattens the sampler's plates to xsampler_bp
+    and xsampler_bn."""
+    defined = macro.defined_subcircuits(netlist_text)
+    if "comparator" in defined and "cmp_sampler" not in defined:
+        return PATH | {"bp": f"{COMPARATOR}.xsampler_bp", "bn": f"{COMPARATOR}.xsampler_bn"}
+    return dict(PATH)
+
+
 def levels_at(time, waves, edge, names=AT_EDGE):
     """Each named wave at the sampling edge, between the time points either side of it."""
     time = numpy.asarray(time)
@@ -68,8 +78,10 @@ def main():
     folder, vdd, _ = macro.conditions()
     folder = folder / "readpath"
     folder.mkdir(exist_ok=True)
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    nodes = path_nodes(Path(netlist).read_text() if netlist else "")
     probe = macro.simulated_probe(folder, pattern.OPTIONS, max_step=pattern.MAX_STEP,
-                                  config_period=pattern.CONFIG_PERIOD, save=list(PATH.values()))
+                                  config_period=pattern.CONFIG_PERIOD, save=list(nodes.values()))
     want = {cell: pattern.checkerboard(*cell) for cell in set(STEP_WRITES + SWEEP_WRITES)}
     reads = []
     with probe:
@@ -93,7 +105,7 @@ def main():
 
         session = probe.session
         time = session.vector("time")
-        waves = {name: session.vector(node) for name, node in PATH.items()}
+        waves = {name: session.vector(node) for name, node in nodes.items()}
         points = session.points
         edges = [decided - pattern.DECIDE for _, _, decided in tester.reads]
 

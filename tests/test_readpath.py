@@ -2,6 +2,7 @@ import numpy
 import pytest
 
 from benches import pattern
+from benches import readpath
 from benches.readpath import levels_at
 
 
@@ -89,3 +90,12 @@ def test_read_drops_clk_on_the_first_edge_and_tracks_after_the_last():
     row, start, decided = tester.reads[0]
     assert (row, start) == (0, pytest.approx(written))
     assert decided == pytest.approx(rising + pattern.DECIDE)
+
+
+def test_path_nodes_follow_the_netlist():
+    schematic = ".subckt comparator a b\n.ends\n.subckt cmp_sampler c d\n.ends\n"
+    extracted = ".subckt comparator a b\nX0 a b c sky130_fd_pr__nfet_01v8\n.ends\n"
+    assert readpath.path_nodes(schematic)["bp"] == "xdut.xcore.xcmp.xsampler.bp"
+    assert readpath.path_nodes(extracted)["bp"] == "xdut.xcore.xcmp.xsampler_bp"
+    assert readpath.path_nodes(extracted)["bn"] == "xdut.xcore.xcmp.xsampler_bn"
+    assert readpath.path_nodes(extracted)["snode"] == readpath.PATH["snode"]
