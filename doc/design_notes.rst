@@ -1356,3 +1356,13 @@ code held from about 6,200 to 5,200. The held run at tt, -40 C and 1.62 V
 (sample 1), run alone by hand on the same netlist, took 27.6 and 30.0 s before
 and 21.3 and 21.4 s after. The wall times of the signoff runs (4:25 at tt both
 times, 4:58 and 4:43 at ss_cold) were set by other jobs on the shared machine.
+
+Readpath bench on the extracted comparator
+------------------------------------------
+
+The readpath bench (no row, outside CI) stopped at tt with "no vector
+xdut.xcore.xcmp.xsampler.bp" (``signoff sim signoff/snm_probe.toml readpath
+--corner tt``, extracted core), the same slip that the settling bench had: it
+saved the bottom plates by their schematic names, which the extracted netlist
+flattens to xsampler_bp and xsampler_bn. It now takes the names from the
+netlist it is given.
