@@ -149,6 +149,21 @@ def run_pattern(inverse, cells):
             "write_points": tester.points["write"], "read_points": tester.points["read"]}
 
 
+def chosen_patterns(environ):
+    """The patterns to run: the one that SIGNOFF_INVERSE names (signoff writes 0 or 1, or 0.0
+    or 1.0 for a value given on its command line), or both."""
+    chosen = environ.get("SIGNOFF_INVERSE")
+    if chosen is None:
+        return (0, 1)
+    try:
+        value = float(chosen)
+    except ValueError:
+        value = None
+    if value not in (0.0, 1.0):
+        raise ValueError(f"SIGNOFF_INVERSE is {chosen!r}, expected 0 or 1")
+    return (int(value),)
+
+
 def main():
     cells = [(row, column) for row in range(macro.ROWS) for column in range(macro.COLUMNS)]
     if len(sys.argv) == 3 and sys.argv[1] == "--inverse":
@@ -156,10 +171,10 @@ def main():
         return
     # signoff gives each pattern a run of its own; by hand both run, each in a process of its own,
     # because the co-simulated logic cannot be loaded twice in one process
-    chosen = os.environ.get("SIGNOFF_INVERSE")
-    if chosen is not None and chosen not in ("0", "1"):
-        raise SystemExit(f"SIGNOFF_INVERSE is {chosen!r}, expected 0 or 1")
-    patterns = (0, 1) if chosen is None else (int(chosen),)
+    try:
+        patterns = chosen_patterns(os.environ)
+    except ValueError as error:
+        raise SystemExit(str(error)) from None
     totals = {"misses": [], "reads": 0, "decisions": 0, "window": 0.0, "points": 0, "write_points": 0, "read_points": 0}
     for inverse in patterns:
         done = subprocess.run([sys.executable, __file__, "--inverse", str(inverse)], capture_output=True, text=True)

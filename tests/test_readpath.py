@@ -99,3 +99,18 @@ def test_path_nodes_follow_the_netlist():
     assert readpath.path_nodes(extracted)["bp"] == "xdut.xcore.xcmp.xsampler_bp"
     assert readpath.path_nodes(extracted)["bn"] == "xdut.xcore.xcmp.xsampler_bn"
     assert readpath.path_nodes(extracted)["snode"] == readpath.PATH["snode"]
+
+
+@pytest.mark.parametrize("text, chosen", [("0", (0,)), ("1", (1,)), ("0.0", (0,)), ("1.0", (1,))])
+def test_pattern_runs_the_inverse_that_signoff_names(text, chosen):
+    assert pattern.chosen_patterns({"SIGNOFF_INVERSE": text}) == chosen
+
+
+def test_pattern_runs_both_by_hand():
+    assert pattern.chosen_patterns({}) == (0, 1)
+
+
+@pytest.mark.parametrize("text", ["2", "0.5", "-1", "", "one", "nan"])
+def test_pattern_refuses_another_inverse(text):
+    with pytest.raises(ValueError, match="SIGNOFF_INVERSE"):
+        pattern.chosen_patterns({"SIGNOFF_INVERSE": text})
