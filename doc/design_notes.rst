@@ -1366,3 +1366,12 @@ xdut.xcore.xcmp.xsampler.bp" (``signoff sim signoff/snm_probe.toml readpath
 saved the bottom plates by their schematic names, which the extracted netlist
 flattens to xsampler_bp and xsampler_bn. It now takes the names from the
 netlist it is given.
+
+Pattern chosen from the command line
+------------------------------------
+
+``signoff sim signoff/snm_probe.toml pattern --corner tt --at inverse=0``
+stopped at once with "SIGNOFF_INVERSE is '0.0', expected 0 or 1": a value given
+on the command line reaches the bench in decimal form, and the bench accepted
+only the integer form. It now takes either form of 0 or 1 and refuses any other
+value.
