@@ -105,7 +105,8 @@ def main():
             try:
                 result = procedure.measure(probe, op, row, column, forces, refine_points=measure.REFINE_POINTS,
                                            drop=shift, window=measure.WINDOW, steps=measure.STEPS,
-                                           count=1, settle=SETTLE, cal_forces=coarse, taken=rough,
+                                           count=1, settle=SETTLE,
+                                           cal_forces=procedure.levels(probe.vdd_cell, measure.CAL_STEP), taken=rough,
                                            record=lambda raw, cal, mode=mode: measure.write_curves(
                                                folder / f"curves_{mode}.txt", raw, cal))
             except ValueError as error:

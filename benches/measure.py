@@ -20,6 +20,9 @@ from snmtester import butterfly, procedure  # noqa: E402
 
 ROW, COLUMN = 5, 2
 COARSE_STEP, FINE_STEP, FINE_SPAN = 0.025, 0.005, 0.04
+# the cal drop at tt is under 0.3 mV and a 50 mV grid interpolates it within 0.03 mV of the
+# 25 mV one (measure run at tt, design notes)
+CAL_STEP = 0.05
 MAX_STEP = 500e-9
 CONFIG_PERIOD = 20e-9
 # The force source slews as a bench supply does. After a 1 ns edge ngspice restarts from a
@@ -83,7 +86,7 @@ def main():
 
         result = procedure.measure(probe, "read_snm", ROW, COLUMN, forces, refine_points=REFINE_POINTS,
                                    drop=trimmed.drop, window=WINDOW, steps=STEPS, count=1, settle=SETTLE,
-                                   cal_forces=coarse, taken=rough,
+                                   cal_forces=procedure.levels(probe.vdd_cell, CAL_STEP), taken=rough,
                                    record=lambda raw, cal: write_curves(folder / "curves.txt", raw, cal))
         decisions, points = probe.decisions, probe.points
         time_points = probe.time_points

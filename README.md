@@ -38,7 +38,7 @@ doc/datasheet.rst.
 ## Results
 
 The figures come from one run of `bash .ci/run` on a clean clone (`make
-check`, three configurations of signoff at once), with the exceptions named
+check`: sense_amp beside col_tg and then snm_probe), with the exceptions named
 in the run column. Every whole-macro bench simulates the extracted comparator
 and col_tg with the other blocks as schematics ("extracted core"). The
 comparator benches simulate the extracted comparator alone. "Typical" is tt,
