@@ -33,6 +33,9 @@ SEED = 7
 # of the read_snm sweep at tt, with every line, bitline and supply around them quiet
 OPTIONS = "klu reltol=1e-3 bypass=0"
 FORCE_SLEW = 100e-9
+# the read_snm case is a voltmeter sweep, so the meter bit (din) is set and the pin TG puts the
+# meter's load on the sense path, as on the bench
+METER = 1
 SWEEP_ROW, SWEEP_COLUMN, NEXT_ROW = 3, 6, 4
 
 
@@ -128,7 +131,7 @@ def run_pattern(inverse, cells):
         # a sweep of one row that ends at vdd, then at once a write to another row, so the
         # column force buses are left at vdd when their TGs open; the force source then
         # returns to 0 V, slewing as a bench supply does
-        tester.configure("read_snm", SWEEP_ROW, SWEEP_COLUMN)
+        tester.configure("read_snm", SWEEP_ROW, SWEEP_COLUMN, din=METER)
         probe.session.set("vforce", vdd, FORCE_SLEW)
         probe.wait(1e-6)
         tester.write(NEXT_ROW, SWEEP_COLUMN, want[(NEXT_ROW, SWEEP_COLUMN)])

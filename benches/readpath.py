@@ -19,6 +19,7 @@ import macro  # noqa: E402
 import pattern  # noqa: E402
 
 SWEEP_ROW, SWEEP_COLUMN, NEXT_ROW = pattern.SWEEP_ROW, pattern.SWEEP_COLUMN, pattern.NEXT_ROW
+METER = pattern.METER
 NEIGHBOUR = SWEEP_COLUMN - 1
 
 # cells as (row, column)
@@ -63,7 +64,7 @@ def levels_at(time, waves, edge, names=AT_EDGE):
 def sweep(tester, probe, vdd, want):
     """read_snm ending at vdd, then at once a write to another row with the force buses left there;
     the force source then returns to 0 V, slewing as a bench supply does."""
-    tester.configure("read_snm", SWEEP_ROW, SWEEP_COLUMN)
+    tester.configure("read_snm", SWEEP_ROW, SWEEP_COLUMN, din=METER)
     probe.session.set("vforce", vdd, pattern.FORCE_SLEW)
     probe.wait(1e-6)
     tester.write(NEXT_ROW, SWEEP_COLUMN, want[(NEXT_ROW, SWEEP_COLUMN)])
