@@ -19,7 +19,9 @@ import snm  # noqa: E402
 from snmtester import butterfly, procedure  # noqa: E402
 
 ROW, COLUMN = 5, 2
-COARSE_STEP, FINE_STEP, FINE_SPAN = 0.025, 0.005, 0.04
+# the refined corners lay within 5 mV of the coarse ones at tt (measure run, design notes), so
+# 30 mV either side leaves room
+COARSE_STEP, FINE_STEP, FINE_SPAN = 0.025, 0.005, 0.03
 # the cal drop at tt is under 0.3 mV and a 50 mV grid interpolates it within 0.03 mV of the
 # 25 mV one (measure run at tt, design notes)
 CAL_STEP = 0.05

@@ -183,7 +183,7 @@ points.
        corners are found on these curves.
      - 0
    * - 4 fine sweep
-     - settled readings at 5 mV steps within 40 mV of each corner. The coarse
+     - settled readings at 5 mV steps within 30 mV of each corner. The coarse
        levels keep their readings.
      - 0
    * - 5 refine

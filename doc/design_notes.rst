@@ -1266,6 +1266,16 @@ and the cal curve, whose path holds no cell and settles as one exponential,
 keeps 0.05 mV. The levels at the square's corners come from the comparator,
 whose node settles within 0.02 us at tt once the meter bit is cleared.
 
+With these settings the measure bench at tt met function_typical with a read
+SNM error of 0.0604 % (code 7, 58 decisions) but took 51,108 time points,
+against 48,777 before the load changed (``signoff sim signoff/snm_probe.toml
+measure --corner tt``, extracted core). The cal drop of that run was under
+0.26 mV at every level, and a 50 mV grid interpolated it within 0.03 mV of the
+25 mV one, so the cal curve moved to 50 mV steps: 0.0595 % in 48,804 time
+points. The refined corners lay within 5 mV of the coarse ones (0.6954 and
+1.295 V against fine levels centred near 0.70 and 1.29 V), so the fine levels
+now span 30 mV either side of a corner in place of 40 mV.
+
 Loose decisions of the trim search
 ----------------------------------
 
@@ -1375,3 +1385,29 @@ stopped at once with "SIGNOFF_INVERSE is '0.0', expected 0 or 1": a value given
 on the command line reaches the bench in decimal form, and the bench accepted
 only the integer form. It now takes either form of 0 or 1 and refuses any other
 value.
+
+Cells flipped in one time step of the read_snm case
+---------------------------------------------------
+
+With the meter bit in the logic, the pattern bench's read_snm case ran with the
+pin TG off, and the pattern bench at fs_hot read 3 stored ones of column 6 as
+zeros in the inverse checkerboard (``signoff sim signoff/snm_probe.toml pattern
+--corner fs_hot --at inverse=1``, extracted core), while tt with the
+checkerboard read every bit right. The readpath bench, changed by hand to the
+inverse checkerboard and to save the cells, the bitlines, the column and row
+lines, the wordlines and the array supplies, read the same cells wrong at
+fs_hot and showed the cause. The stored ones of column 6 in rows 0, 2 and 4
+(not forced, wordline off) all went from 1.620 to 0.010 V within one time step,
+from 910.98 to 914.65 ns, while the force of row 3 crossed 0.74 to 0.80 V. In
+that step no line, bitline, bus or supply around them moved by more than a few
+millivolts, and afterwards their outputs rang by 8 mV from point to point, the
+mark of the trapezoidal rule. The flip is therefore the solver's, taken at the
+pattern bench's reltol of 1e-3 in a step of 3.7 ns across the row's switching,
+and not the circuit's. It had not shown while the pin TG stayed on in every SNM
+operation, and that the meter's load on the sense path kept the step small is
+a suspicion, not shown.
+
+A voltmeter sweep on the bench runs with the meter bit set, so the pattern and
+readpath benches now set it for their read_snm case. The readpath bench with
+the inverse checkerboard and the meter bit set: RP_METER. The pattern bench at
+every corner with both patterns: PT_ALL.

@@ -15,7 +15,7 @@ def test_fine_levels_of_two_close_corners_share_one_grid(vdd):
     levels = measure.fine_levels(vdd, [0.6987, 0.6991, 1.3])
     assert numpy.diff(levels).min() >= measure.FINE_STEP - 1e-9
     near = levels[numpy.abs(levels - 0.699) <= measure.FINE_SPAN - measure.FINE_STEP]
-    assert near == pytest.approx(numpy.arange(0.665, 0.7301, 0.005))
+    assert near == pytest.approx(numpy.arange(0.675, 0.7201, 0.005))
     assert levels[0] == 0 and levels[-1] == pytest.approx(vdd)
 
 
@@ -24,7 +24,7 @@ def test_fine_levels_keep_the_coarse_grid_elsewhere():
     coarse = numpy.linspace(0, 1.8, 73)
     far = coarse[numpy.abs(coarse - 0.5) > measure.FINE_SPAN + measure.FINE_STEP]
     assert numpy.isin(numpy.round(far, 6), levels).all()
-    assert numpy.count_nonzero(numpy.abs(levels - 0.5) <= measure.FINE_SPAN + 1e-9) == 17
+    assert numpy.count_nonzero(numpy.abs(levels - 0.5) <= measure.FINE_SPAN + 1e-9) == 13
 
 
 def test_fine_levels_stay_inside_the_supply():
