@@ -154,9 +154,9 @@ A test program measures one cell in the order below. The settings are those
 of the measure bench, which runs the whole sequence for read SNM on the
 transistors at tt (row 5, column 2, one decision a comparator step). Its
 decision counts come from ``signoff sim signoff/snm_probe.toml measure
---corner tt`` (schematic, with the extracted comparator and col_tg), which
-found code 5 and a read SNM error of 0.074 % in 58 decisions and 48,777 time
-points.
+--corner tt`` in the CI run (schematic, with the extracted comparator and
+col_tg), which found a read SNM error of 0.0595 % in 58 decisions and 48,462
+time points, with 100 pF and 1 GOhm on the sense pin.
 
 .. list-table::
    :header-rows: 1

@@ -1409,5 +1409,7 @@ a suspicion, not shown.
 
 A voltmeter sweep on the bench runs with the meter bit set, so the pattern and
 readpath benches now set it for their read_snm case. The readpath bench with
-the inverse checkerboard and the meter bit set: RP_METER. The pattern bench at
-every corner with both patterns: PT_ALL.
+the inverse checkerboard, the meter bit set and the same nodes saved read all
+16 bits right at fs_hot, and the pattern bench read all 64 bits of each
+pattern right at fs_hot (``signoff sim``, extracted core). The other corners
+ran in the CI run.

@@ -358,7 +358,8 @@ comparator-mode runs of R18 and R25 with comparator mode at every corner.
        the time constants in the design notes (extracted core), from which
        the settled reading, its 40 us and 150 us limits and the 1 us wait
        after the meter clears are set. The measure bench at tt with the load
-       and the meter bit: MEASURE_TT.
+       and the meter bit met function_typical in the CI run with 0.0595 % in
+       48,462 time points, against 48,777 before the load changed.
    * - R18
      - The corner figures of snm, hold and write come from DC sweeps, and the
        only timed run at the corners, comparator mode, gave 2.92 % for write
@@ -403,7 +404,8 @@ comparator-mode runs of R18 and R25 with comparator mode at every corner.
        rebuilt from runs, time points and cost a point.
      - The locked limits are copied into signoff/. The signoff target runs
        col_tg first and then snm_probe at eight runs, with sense_amp beside
-       them (Makefile). The clean-clone CI run: CI_RUN. The 30-minute aim
+       them (Makefile). The clean-clone CI run took 77.9 minutes on 8 cores, every
+       configuration SIGNOFF PASS, over the 75 minutes aimed for. The 30-minute aim
        stays unmet (signoff/pending, ci_time).
    * - R22
      - With vdd 1.98 V and vdd_cell 1.62 V, the wordline at vdd boosts the

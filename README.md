@@ -49,11 +49,11 @@ row draws them. Error and offset figures are magnitudes.
 | row | limit | typical | worst (corner) | source | run |
 |---|---|---|---|---|---|
 | snm_read_error | 5 % at most | 0.019 % | 0.086 % (ff_hot) | extracted core | CI, snm |
-| snm_hold_error | 5 % at most | 0.027 % | 0.111 % (fs_hot) | extracted core | CI, snm |
+| snm_hold_error | 5 % at most | 0.028 % | 0.099 % (fs_hot) | extracted core | CI, snm |
 | snm_write_error | 5 % at most | 0.163 % | 1.48 % (ff_hot) | extracted core | CI, snm |
 | snm_*_error_2pct (stretch) | 2 % at most | as above | as above, met | extracted core | CI, snm |
-| raw_drop, at 125 C | 1 % of vdd at most | 0.044 % | 0.48 % (fs_hot) | extracted core | CI, drop of snm_probe.toml and of col_tg.toml |
-| offset_trimmed, 27 C and 1.8 V, 8 seeds | 2 mV at most | 0.61 mV | 0.72 mV (sf_cold) | extracted comparator | CI, trim |
+| raw_drop, at 125 C | 1 % of vdd at most | 0.046 % | 0.43 % (fs_hot) | extracted core | CI, drop of snm_probe.toml and of col_tg.toml |
+| offset_trimmed, 27 C and 1.8 V, 8 seeds | 2 mV at most | 0.61 mV | 0.72 mV (ff_hot) | extracted comparator | CI, trim |
 | offset_held, -40 and 125 C by 1.62 and 1.98 V, 4 seeds | 5 mV at most | 3.93 mV (-40 C, 1.62 V) | 4.16 mV (fs_hot, 125 C, 1.98 V) | extracted comparator | CI, trim |
 | offset_untrimmed (reported), 8 seeds | none | 12.4 mV | 13.0 mV (ff_hot) | extracted comparator | CI, trim |
 | trim_range_positive | 30 mV at least | 64.6 mV | 50.4 mV (sf_cold) | extracted comparator | CI, trimsweep |
@@ -62,20 +62,19 @@ row draws them. Error and offset figures are magnitudes.
 | trim_monotonic | 0 at most | 0 | 0 at every corner | extracted comparator | CI, trimsweep |
 | input_noise (.noise and kT/C) | 1 mV rms at most | 0.49 mV | 0.64 mV (ff_hot) | extracted comparator | CI, noise |
 | supply_current, 10 MHz decisions | 50 uA at most | 23.0 uA | typical only | extracted core | CI, current |
-| model_agreement | 1 point at most | 0.072 points (model 0.091 %, transistors 0.019 % on read) | typical only | model against extracted core | CI, model |
-| function_typical (measure.read_error_pct) | 5 % at most | 0.074 % (58 decisions) | typical only | extracted core | CI, measure |
+| model_agreement | 1 point at most | 0.070 points | typical only | model against extracted core | CI, model |
+| function_typical (measure.read_error_pct) | 5 % at most | 0.0595 % (58 decisions, 100 pF sense load) | typical only | extracted core | CI, measure |
 | function_corners (pattern.bit_errors) | 0 at most | 0 of 128 bits | 0 bits at every corner | extracted core | CI, pattern |
 | logic_bench (failures) | 0 at most | 0 | no corners | RTL in Icarus | CI, logic_tb |
 | logic_reset (unknowns after reset) | 0 at most | 0 | no corners | RTL in Icarus | CI, logic_tb |
 | flow_violations | 0 at most | 0 | own corners | routed probe_ctrl | CI, flow |
-| flow_setup_slow, flow_hold_slow | 0 ns at least | 0.137 ns, 1.028 ns | slow Liberty | routed probe_ctrl, extracted | CI, flow |
-| flow_setup_fast, flow_hold_fast | 0 ns at least | 2.740 ns, 0.241 ns | fast Liberty | routed probe_ctrl, extracted | CI, flow |
+| flow_setup_slow, flow_hold_slow | 0 ns at least | 0.275 ns, 0.960 ns | slow Liberty | routed probe_ctrl, extracted | CI, flow |
+| flow_setup_fast, flow_hold_fast | 0 ns at least | 2.750 ns, 0.238 ns | fast Liberty | routed probe_ctrl, extracted | CI, flow |
 
-That CI run took 86 minutes on 8 cores (560 CPU minutes), against the
+That CI run took 77.9 minutes on 8 cores with an empty HOME, against the
 30-minute aim of the specification (signoff/pending, ci_time), and all three
 configurations ended in SIGNOFF PASS. The faults check of snm_probe.toml
-caught all three planted faults there, and col_tg.toml's caught its own. The
-largest process of the run held 2.31 GB.
+caught all three planted faults there, and col_tg.toml's caught its own.
 
 Rows that are not met, and parts of the specification not built, stand in
 signoff/pending with their reason. The bare cell's SNM at typical (snm bench)
