@@ -94,6 +94,13 @@ def defined_subcircuits(text):
 # cold start (about 160 Newton iterations a point on the whole macro) unless the circuit holds
 # an event-driven instance, when it starts each point from the last. A bridge from ground
 # stands in for one in every DC deck.
+def extracted_comparator(netlist_text):
+    """True where the netlist holds the drawn comparator, extracted, whose leaves' inner nodes are
+    flattened (xsampler_bp in place of xsampler.bp)."""
+    defined = defined_subcircuits(netlist_text)
+    return "comparator" in defined and "cmp_sampler" not in defined
+
+
 WARM_START = ["awarm [0] [warm] warm_start", ".model warm_start adc_bridge in_low=0.5 in_high=0.5"]
 
 

@@ -47,8 +47,7 @@ AT_EDGE = ("snode", "bp", "bn", "vip", "vim", "vcm")
 def path_nodes(netlist_text):
     """The nodes to save; an extracted comparator flattens the sampler's plates to xsampler_bp
     and xsampler_bn."""
-    defined = macro.defined_subcircuits(netlist_text)
-    if "comparator" in defined and "cmp_sampler" not in defined:
+    if macro.extracted_comparator(netlist_text):
         return PATH | {"bp": f"{COMPARATOR}.xsampler_bp", "bn": f"{COMPARATOR}.xsampler_bn"}
     return dict(PATH)
 

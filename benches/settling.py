@@ -44,8 +44,7 @@ METER_SETTLE, METER_HOLD = 200e-6, 10e-6
 def nodes():
     """The sense node and the bottom plate, whose name is flat in an extracted comparator."""
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    defined = macro.defined_subcircuits(Path(netlist).read_text()) if netlist else set()
-    extracted = "comparator" in defined and "cmp_sampler" not in defined
+    extracted = macro.extracted_comparator(Path(netlist).read_text()) if netlist else False
     return ("xcore.snode", "xcore.xcmp.xsampler_bp" if extracted else "xcore.xcmp.xsampler.bp")
 
 

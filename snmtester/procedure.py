@@ -121,8 +121,9 @@ def sweep(probe, op, row, col, half, forces, settle=None, settled=False, taken=N
     known = {} if taken is None else dict(zip(numpy.round(taken.inputs, 9), taken.outputs))
     readings = []
     for force in forces:
-        if round(float(force), 9) in known:
-            readings.append(known[round(float(force), 9)])
+        key = round(float(force), 9)
+        if key in known:
+            readings.append(known[key])
             continue
         probe.set_force(force)
         if not settled:
