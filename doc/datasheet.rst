@@ -296,19 +296,19 @@ seeds. Errors and offsets are magnitudes.
      - run
    * - snm_read_error
      - 5 % at most
-     - 0.019 %
-     - 0.086 % (ff_hot)
+     - 0.021 %
+     - 0.087 % (ff_hot)
      - extracted core
      - CI, snm
    * - snm_hold_error
      - 5 % at most
-     - 0.027 %
-     - 0.111 % (fs_hot)
+     - 0.028 %
+     - 0.099 % (fs_hot)
      - extracted core
      - CI, snm
    * - snm_write_error
      - 5 % at most
-     - 0.163 %
+     - 0.165 %
      - 1.48 % (ff_hot)
      - extracted core
      - CI, snm
@@ -320,14 +320,14 @@ seeds. Errors and offsets are magnitudes.
      - CI, snm
    * - raw_drop at 125 C
      - 1 % of vdd at most
-     - 0.044 %
-     - 0.48 % (fs_hot)
+     - 0.046 %
+     - 0.43 % (fs_hot)
      - extracted core
      - CI, drop
    * - offset_trimmed, 27 C, 1.8 V, 8 seeds
      - 2 mV at most
      - 0.61 mV
-     - 0.72 mV (sf_cold)
+     - 0.72 mV (ff_hot)
      - extracted comparator
      - CI, trim
    * - offset_held, -40 and 125 C by 1.62 and 1.98 V, 4 seeds
@@ -380,13 +380,13 @@ seeds. Errors and offsets are magnitudes.
      - CI, current
    * - model_agreement
      - 1 point at most
-     - 0.072 points
+     - 0.070 points
      - typical only
      - model against extracted core
      - CI, model
    * - function_typical
      - 5 % at most
-     - 0.074 % (58 decisions)
+     - 0.0595 % (58 decisions)
      - typical only
      - extracted core
      - CI, measure
@@ -410,13 +410,13 @@ seeds. Errors and offsets are magnitudes.
      - CI, flow
    * - flow_setup_slow, flow_hold_slow
      - 0 ns at least
-     - 0.137 ns, 1.028 ns
+     - 0.275 ns, 0.960 ns
      - slow Liberty
      - routed, extracted
      - CI, flow
    * - flow_setup_fast, flow_hold_fast
      - 0 ns at least
-     - 2.740 ns, 0.241 ns
+     - 2.750 ns, 0.238 ns
      - fast Liberty
      - routed, extracted
      - CI, flow
@@ -566,7 +566,9 @@ routing, on parasitics extracted by OpenRCX.
      - 0.241 ns
 
 The figures are from ``signoff sim signoff/snm_probe.toml flow --out
-build/runs/flow``, on the routed layout with extracted parasitics. That run
+build/runs/flow``, on the routed layout with extracted parasitics, before the
+meter bit entered the logic. The CI run with the meter bit gave 0.275, 0.960,
+2.750 and 0.238 ns, with no violation. That run
 took 3 min 16 s on two cores with a peak of 0.66 GB. The slow setup slack is
 set by the path from the configuration pins through the comparison with the
 registered configuration into a line flop. The flow's own ``make lvs`` fails

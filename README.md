@@ -48,9 +48,9 @@ row draws them. Error and offset figures are magnitudes.
 
 | row | limit | typical | worst (corner) | source | run |
 |---|---|---|---|---|---|
-| snm_read_error | 5 % at most | 0.019 % | 0.086 % (ff_hot) | extracted core | CI, snm |
+| snm_read_error | 5 % at most | 0.021 % | 0.087 % (ff_hot) | extracted core | CI, snm |
 | snm_hold_error | 5 % at most | 0.028 % | 0.099 % (fs_hot) | extracted core | CI, snm |
-| snm_write_error | 5 % at most | 0.163 % | 1.48 % (ff_hot) | extracted core | CI, snm |
+| snm_write_error | 5 % at most | 0.165 % | 1.48 % (ff_hot) | extracted core | CI, snm |
 | snm_*_error_2pct (stretch) | 2 % at most | as above | as above, met | extracted core | CI, snm |
 | raw_drop, at 125 C | 1 % of vdd at most | 0.046 % | 0.43 % (fs_hot) | extracted core | CI, drop of snm_probe.toml and of col_tg.toml |
 | offset_trimmed, 27 C and 1.8 V, 8 seeds | 2 mV at most | 0.61 mV | 0.72 mV (ff_hot) | extracted comparator | CI, trim |
